@@ -1,0 +1,48 @@
+* quoterm output 1 dB compression at 100 MHz
+.include ../spice/quoterm.spice
+.param amp=1m
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+
+* trim code 16, through 1 kohm
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* source: 50 ohm a side, centre tap open, amplitude stepped from the control block
+vsp sp mid sin(0 {amp} 100meg)
+vsn mid sn sin(0 {amp} 100meg)
+rmid mid 0 1g
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+
+* load: 100 ohm differential, centre tap open, 100 fF a pin
+rlp outp lmid 50
+rln lmid outn 50
+clp outp 0 100f
+cln outn 0 100f
+
+.control
+* One file a step, two whole periods after 20 ns of settling, on a 20 ps grid
+foreach amplitude 2m 10m 30m 50m 70m 90m 110m 140m 180m
+  alterparam amp = $amplitude
+  reset
+  tran 20p 40n 20n 20p
+  linearize v(inp) v(inn) v(outp) v(outn)
+  let vin = v(inp) - v(inn)
+  let vout = v(outp) - v(outn)
+  wrdata p1db_{$amplitude}.txt vin vout
+end
+.endc
+.end

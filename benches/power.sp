@@ -1,0 +1,43 @@
+* quoterm supply power at idle
+.include ../spice/quoterm.spice
+
+* supply and bias
+* ibias is drawn from vdd, so the supply current includes it
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+
+* trim code 16, through 1 kohm
+vt4 t4 0 {vdd}
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* source: 50 ohm a side, shorted, centre tap open
+vsrc sp sn 0
+rmid sn 0 1g
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+
+* load: 100 ohm differential, centre tap open, 100 fF a pin
+rlp outp lmid 50
+rln lmid outn 50
+clp outp 0 100f
+cln outn 0 100f
+
+.control
+tran 1n 1u
+meas tran supply_a avg i(vdd) from=0.5u to=1u
+meas tran supply_v avg v(vdd) from=0.5u to=1u
+let supply_ma = -1000 * supply_a
+let power_mw = supply_ma * supply_v
+print supply_ma power_mw
+.endc
+.end

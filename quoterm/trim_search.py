@@ -1,0 +1,141 @@
+"""Offset trim search at 27 C, then the code held at -20 C and 100 C, in one ngspice session.
+
+The whole search runs in the control block of a single deck, so the mismatch draw
+of the sample stays the same throughout. Offsets are input-referred at the pins,
+with the 50 ohm source in place: the output offset divided by the DC gain from the
+pins, measured at the same code and temperature.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TRIM_TEMPERATURE = 27
+HELD_TEMPERATURES = {"held_cold": -20, "held_hot": 100}
+STEP_VOLTS = "1m"
+BITS = 5
+
+BENCH = """* quoterm trim search
+.include {header}
+.include {netlist}
+.include {root}/spice/quoterm.spice
+.param b0=0 b1=0 b2=0 b3=0 b4=1 vd=0
+
+* supply and bias
+vdd vdd 0 {{vdd}}
+ibias vdd ibias 100u
+
+* trim code, through 1 kohm
+vt0 t0 0 {{b0*vdd}}
+vt1 t1 0 {{b1*vdd}}
+vt2 t2 0 {{b2*vdd}}
+vt3 t3 0 {{b3*vdd}}
+vt4 t4 0 {{b4*vdd}}
+rt0 t0 trim0 1k
+rt1 t1 trim1 1k
+rt2 t2 trim2 1k
+rt3 t3 trim3 1k
+rt4 t4 trim4 1k
+
+* source: 50 ohm a side, DC differential vd, centre tap open
+vsp sp mid {{vd/2}}
+vsn mid sn {{vd/2}}
+rmid mid 0 1g
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+
+* load: 100 ohm differential, centre tap open
+rlp outp lmid 50
+rln lmid outn 50
+
+.control
+set num_threads=1
+{steps}
+.endc
+.end
+"""
+
+
+def operating_point(code, volts, temperature):
+    """Set the code (a number or a control vector), the source and the temperature, then solve."""
+    lines = [f"let code_now = {code}"]
+    for bit in range(BITS):
+        lines.append(f"let bit{bit} = floor(code_now / {2**bit}) - 2 * floor(code_now / {2 ** (bit + 1)})")
+        lines.append(f"alterparam b{bit} = $&bit{bit}")
+    lines += [f"alterparam vd = {volts}", "reset", f"option temp = {temperature}", "op"]
+    return lines
+
+
+def offset_with_gain(code, temperature, name):
+    """Input-referred offset in mV at one code, with the gain taken at that code."""
+    lines = operating_point(code, 0, temperature)
+    lines += ["let out0 = v(outp) - v(outn)", 'set out0 = "$&out0"', "let in0 = v(inp) - v(inn)", 'set in0 = "$&in0"']
+    lines += operating_point(code, STEP_VOLTS, temperature)
+    lines += ["let gain = (v(outp) - v(outn) - $out0) / (v(inp) - v(inn) - $in0)", 'set gain = "$&gain"']
+    lines += [f"let {name} = 1000 * $out0 / $gain", f'set {name} = "$&{name}"']
+    return lines
+
+
+def offset_at(code, name):
+    """Input-referred offset in mV at 27 C, through the gain found at code 16."""
+    lines = operating_point(code, 0, TRIM_TEMPERATURE)
+    lines += [f"let {name} = 1000 * (v(outp) - v(outn)) / $gain16", f'set {name} = "$&{name}"']
+    return lines
+
+
+def search_steps():
+    steps = ["* gain at the middle code"]
+    steps += offset_with_gain(16, TRIM_TEMPERATURE, "offset16")
+    steps += ['set gain16 = "$gain"']
+
+    # Successive approximation: a positive offset needs a higher code.
+    steps += ["", "* successive approximation", "set code = 0"]
+    for bit in reversed(range(BITS)):
+        steps += [f"let trial = $code + {2**bit}"]
+        steps += offset_at("trial", "trial_mv")
+        steps += ["if trial_mv > 0", '  set code = "$&trial"', "end"]
+
+    # A sign-only search can stop a whole step away, so the neighbours are compared too.
+    steps += ["", "* neighbours", 'set best = "$code"', "let best_mv = abs($trial_mv)"]
+    steps += offset_at("$code", "here_mv")
+    steps += ["let best_mv = abs(here_mv)"]
+    for shift in (-1, 1):
+        steps += [f"let neighbour = $code + {shift}", "if neighbour >= 0 & neighbour <= 31"]
+        steps += ["  " + line for line in offset_at("neighbour", "neighbour_mv")]
+        steps += ["  if abs(neighbour_mv) < best_mv", "    let best_mv = abs(neighbour_mv)", '    set best = "$&neighbour"', "  end", "end"]
+
+    steps += ["", "* final code, then held across temperature"]
+    steps += offset_with_gain("$best", TRIM_TEMPERATURE, "trimmed")
+    for name, temperature in HELD_TEMPERATURES.items():
+        steps += offset_with_gain("$best", temperature, name)
+    steps += ["echo trim_code = $best", "echo trimmed_mv = $trimmed"]
+    steps += [f"echo held_mv = ${name}" for name in HELD_TEMPERATURES]
+    return steps
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                        steps="\n".join(search_steps()))
+    (folder / "trim_search.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / "trim_search.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted", output):
+        sys.exit(f"trim: ngspice failed, see {folder / 'trim_search.log'}")
+
+    figures = re.findall(r"(?m)^(trim_code|trimmed_mv|held_mv) = (\S+)$", output)
+    names = [name for name, _ in figures]
+    if names != ["trim_code", "trimmed_mv", "held_mv", "held_mv"]:
+        sys.exit(f"trim: expected the code, the trimmed offset and two held offsets, got {names}")
+    for name, value in figures:
+        print(f"{name} = {float(value):.4f}")
+
+
+if __name__ == "__main__":
+    main()

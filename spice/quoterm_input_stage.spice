@@ -1,0 +1,95 @@
+* quoterm input stage: shunt-feedback matched differential pair
+.subckt quoterm_input_stage inp inn o1p o1n vctl vbn vdd vss
+
+* input pair
+* 32 instances of 20 um a side: 640 um at 4 mA sits near gm/Id 14.5 (58 mS).
+* Separate instances divide the kit's 40 ohm rgo down to 1.25 ohm and average
+* the per-instance length draw. Never merge them into one m= device.
+XM1A01 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A02 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A03 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A04 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A05 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A06 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A07 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A08 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A09 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A10 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A11 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A12 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A13 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A14 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A15 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A16 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A17 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A18 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A19 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A20 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A21 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A22 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A23 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A24 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A25 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A26 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A27 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A28 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A29 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A30 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A31 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1A32 o1n inp tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B01 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B02 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B03 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B04 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B05 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B06 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B07 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B08 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B09 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B10 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B11 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B12 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B13 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B14 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B15 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B16 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B17 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B18 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B19 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B20 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B21 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B22 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B23 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B24 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B25 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B26 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B27 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B28 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B29 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B30 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B31 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+XM1B32 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
+
+* loads
+* 75 ohm: 4 mA drops 0.3 V, so o1 sits at 0.9 V at typical
+XRL1A vdd o1n vss rppd w=10u l=2.615u
+XRL1B vdd o1p vss rppd w=10u l=2.615u
+
+* feedback
+* 270 ohm with the 75 ohm load gives Rin near 50 ohm at loop gain 4.4
+XRFA o1n inp vss rppd w=4u l=3.885u
+XRFB o1p inn vss rppd w=4u l=3.885u
+
+* tail
+* fixed part: 60 bias units (6 mA), the CMFB trims the rest
+XMTF tail vbn vss vss sg13_lv_nmos w=600u l=0.5u ng=120
+* controlled part: 2 mA at vctl near 0.5 V, 20 uA/um keeps its gain to the CMFB high
+XMTC tail vctl vss vss sg13_lv_nmos w=100u l=0.5u ng=20
+
+* wire loads
+XCW1 inp vss cparasitic c=40f
+XCW2 inn vss cparasitic c=40f
+XCW3 o1p vss cparasitic c=30f
+XCW4 o1n vss cparasitic c=30f
+XCW5 tail vss cparasitic c=20f
+.ends quoterm_input_stage
