@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 
 
-def simulate(folder, deck, circuit, order="forward", celsius=None):
+def simulate(folder, deck, circuit, order="forward", celsius=None, edit=str):
     """Run a fixture deck in folder on a circuit from tests/cases."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     ports = "p1p p1n p2p p2n" if order == "forward" else "p2p p2n p1p p1n"
@@ -25,7 +25,7 @@ def simulate(folder, deck, circuit, order="forward", celsius=None):
     if celsius is not None:
         lines.append(f".temp {celsius}")
     (folder / "dut.cir").write_text("\n".join(lines) + "\n")
-    shutil.copy(CASES / deck, folder)
+    (folder / deck).write_text(edit((CASES / deck).read_text()))
 
     run = subprocess.run(["ngspice", "-b", "-n", deck], cwd=folder,
                          capture_output=True, text=True, timeout=60)
@@ -116,6 +116,16 @@ def test_amplifier_both_orders(tmp_path, order):
     assert code == 0, errors
     assert figures["s21_db"] == pytest.approx(20 * math.log10(s21), abs=1e-3)
     assert figures["mu_min"] == pytest.approx(4, rel=1e-5)
+
+
+def test_repeated_frequency_columns(tmp_path):
+    simulate(tmp_path, "sparam.sp", "l_section",
+             edit=lambda text: text.replace("set wr_singlescale\n", ""))
+    assert (tmp_path / "sp_port1.txt").read_text().split()[:4] == ["frequency", "v1", "v1", "frequency"]
+
+    _, s = measured_s(tmp_path)
+    assert np.allclose(s[:, 0, 0], 1 / 7, atol=1e-6)
+    assert np.allclose(s[:, 1, 1], -3 / 7, atol=1e-6)
 
 
 def test_shunt_rc_bandwidth(tmp_path):
