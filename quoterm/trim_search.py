@@ -89,6 +89,8 @@ def offset_at(code, name):
 
 
 def search_steps():
+    # Each op starts a new plot, so a value that must outlive it is kept as a
+    # control variable (set NAME) and read back as $NAME.
     steps = ["* gain at the middle code"]
     steps += offset_with_gain(16, TRIM_TEMPERATURE, "offset16")
     steps += ['set gain16 = "$gain"']
@@ -96,18 +98,19 @@ def search_steps():
     # Successive approximation: a positive offset needs a higher code.
     steps += ["", "* successive approximation", "set code = 0"]
     for bit in reversed(range(BITS)):
-        steps += [f"let trial = $code + {2**bit}"]
-        steps += offset_at("trial", "trial_mv")
-        steps += ["if trial_mv > 0", '  set code = "$&trial"', "end"]
+        steps += [f"let trial = $code + {2**bit}", 'set trial = "$&trial"']
+        steps += offset_at("$trial", "trial_mv")
+        steps += ["if trial_mv > 0", '  set code = "$trial"', "end"]
 
     # A sign-only search can stop a whole step away, so the neighbours are compared too.
-    steps += ["", "* neighbours", 'set best = "$code"', "let best_mv = abs($trial_mv)"]
+    steps += ["", "* neighbours", 'set best = "$code"']
     steps += offset_at("$code", "here_mv")
-    steps += ["let best_mv = abs(here_mv)"]
+    steps += ["let best_mv = abs(here_mv)", 'set best_mv = "$&best_mv"']
     for shift in (-1, 1):
-        steps += [f"let neighbour = $code + {shift}", "if neighbour >= 0 & neighbour <= 31"]
-        steps += ["  " + line for line in offset_at("neighbour", "neighbour_mv")]
-        steps += ["  if abs(neighbour_mv) < best_mv", "    let best_mv = abs(neighbour_mv)", '    set best = "$&neighbour"', "  end", "end"]
+        steps += [f"let neighbour = $code + {shift}", 'set neighbour = "$&neighbour"', "if neighbour >= 0 & neighbour <= 31"]
+        steps += ["  " + line for line in offset_at("$neighbour", "neighbour_mv")]
+        steps += ["  if abs(neighbour_mv) < $best_mv", "    let best_mv = abs(neighbour_mv)", '    set best_mv = "$&best_mv"',
+                  '    set best = "$neighbour"', "  end", "end"]
 
     steps += ["", "* final code, then held across temperature"]
     steps += offset_with_gain("$best", TRIM_TEMPERATURE, "trimmed")

@@ -1,0 +1,111 @@
+* quoterm trim DAC: input-referred offset at every code
+.include ../spice/quoterm.spice
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u
+
+* trim code, through 1 kohm
+vt4 t4 0 0
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+rt4 t4 trim4 1k
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* source: 50 ohm a side, centre tap open
+vsp sp mid 0
+vsn mid sn 0
+rmid mid 0 1g
+rsp sp inp 50
+rsn sn inn 50
+
+xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+
+* load: 100 ohm differential, centre tap open, 100 fF a pin
+rlp outp lmid 50
+rln lmid outn 50
+clp outp 0 100f
+cln outn 0 100f
+
+.control
+* Every op opens a new plot, so results are carried to the constants plot by value.
+op
+let high = v(vdd)
+set supply = $&high
+destroy all
+setplot const
+
+* DC gain at code 16, pins to output
+alter vt4 dc=$supply
+alter vsp dc=0.5m
+alter vsn dc=0.5m
+op
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+set vin_up = $&vin
+set vout_up = $&vout
+destroy all
+alter vsp dc=-0.5m
+alter vsn dc=-0.5m
+op
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+set vin_down = $&vin
+set vout_down = $&vout
+destroy all
+setplot const
+let dc_gain = ($vout_up - $vout_down) / ($vin_up - $vin_down)
+let pin_ratio = ($vin_up - $vin_down) / 2m
+
+* offset at every code
+* The end codes leave about 75 mV at the output, where the output stage
+* compresses, so each code is measured near its own null: two passes move the
+* source to the estimate, and only the small residual is divided by the gain.
+let offset_mv = vector(32)
+let code = 0
+while code < 32
+  let level = $supply * (floor(code / 16) % 2)
+  alter vt4 dc=$&level
+  let level = $supply * (floor(code / 8) % 2)
+  alter vt3 dc=$&level
+  let level = $supply * (floor(code / 4) % 2)
+  alter vt2 dc=$&level
+  let level = $supply * (floor(code / 2) % 2)
+  alter vt1 dc=$&level
+  let level = $supply * (code % 2)
+  alter vt0 dc=$&level
+  let source = 0
+  let pass = 0
+  while pass < 3
+    alter vsp dc=$&source
+    alter vsn dc=$&source
+    op
+    let vin = v(inp) - v(inn)
+    let vout = v(outp) - v(outn)
+    set vin_now = $&vin
+    set vout_now = $&vout
+    destroy all
+    setplot const
+    let estimate = ($vout_now) / dc_gain - ($vin_now)
+    let source = -0.5 * estimate / pin_ratio
+    let pass = pass + 1
+  end
+  let offset_mv[code] = 1000 * estimate
+  let code = code + 1
+end
+
+* figures
+let step_mv = offset_mv[1,31] - offset_mv[0,30]
+let step_min_mv = minimum(abs(step_mv))
+let step_max_mv = maximum(abs(step_mv))
+let step_up_mv = offset_mv[17] - offset_mv[16]
+let range_low_mv = offset_mv[0] - offset_mv[16]
+let range_high_mv = offset_mv[31] - offset_mv[16]
+print dc_gain step_up_mv step_min_mv step_max_mv range_low_mv range_high_mv
+.endc
+.end
