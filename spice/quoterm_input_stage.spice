@@ -76,7 +76,8 @@ XRL1A vdd o1n vss rppd w=10u l=2.615u
 XRL1B vdd o1p vss rppd w=10u l=2.615u
 
 * feedback
-* 270 ohm with the 75 ohm load gives Rin near 50 ohm at loop gain 4.4
+* 270 ohm: with RL1 and the pair's own 230 ohm drain resistance, Rin is about
+* 76 ohm a side, which keeps Sdd11 near -13 dB while leaving stage 1 its gain
 XRFA o1n inp vss rppd w=4u l=3.885u
 XRFB o1p inn vss rppd w=4u l=3.885u
 
