@@ -86,3 +86,51 @@ Findings on the plan
      - After the search the code is compared with both neighbours and the
        smallest offset kept.
      - trimmed_offset row (trim bench, 30 samples).
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The plan's CMFB drives vctl straight from its NMOS pair, whose common
+       source sits at 0.47 to 0.54 V while vctl must be 0.56 to 0.59 V. A
+       stability bench run with that structure in place of the CMFB (in a
+       scratch copy, not kept) gave a loop gain of 9 dB at tt,
+       0.7 dB at ff_cold and none at ff, 1.26 V, 100 C, with o1 settling 22
+       to 64 mV below vref and stage 1 at 9.8 mA. The phase-margin row still
+       passed at tt (105 degrees).
+     - high
+     - A current-mirror OTA: PMOS diode loads mirrored 1:3 to the output
+       branches, one side returned through an NMOS mirror, so vctl can sit
+       anywhere from 0.4 to 0.6 V with every device saturated.
+     - cmfb_o1_error row (stability bench, every corner, within 20 mV); the
+       bench prints the loop's DC gain.
+   * - 11
+     - A replica pair at the signal path's current density, on the 0.09 mA
+       left for the DAC reference, has about 11 mV of offset sigma against a
+       20 mV drive, so the unit current and the trim step become almost
+       random.
+     - high
+     - The reference is one wide pair (40 um a side, L = 0.5 um) at the
+       signal pairs' gm/Id, driven with 35 mV, so its offset is about 3% of
+       the drive. A 1 um replica was rejected because it does not follow
+       A1 gm2 over temperature (see the note on the DAC replica).
+     - trim_step_min_mismatch and trim_step_max_mismatch rows (trim_steps
+       bench, 30 samples); the model's 1000-seed yield once it is built.
+   * - 12
+     - No bench checked the DAC's range or step, so a unit current off by a
+       factor of two would pass every row with half the specified range.
+     - high
+     - A bench steps all 32 codes at every corner and prints the least and
+       greatest step and both end values, input-referred.
+     - trim_step_min, trim_step_max, trim_range_low and trim_range_high rows
+       (trim_steps bench, every corner). The range misses at ss_cold and
+       ss_hot stand on the pending list.
