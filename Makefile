@@ -1,6 +1,7 @@
 # quoterm: sign-off, tests and the Python environment
 
 VENV := build/venv
+BASE_PYTHON ?= python3
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
@@ -15,7 +16,7 @@ all: test signoff
 venv: $(VENV)/installed
 
 $(VENV)/installed: requirements.txt
-	python3 -m venv $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
