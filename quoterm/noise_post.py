@@ -1,20 +1,13 @@
 """Noise figure at 500 MHz from the noise bench."""
 
-import os
 import sys
-from pathlib import Path
 
 from quoterm import rf
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise_post: error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-
     try:
+        folder = rf.run_folder(argv)
         frequency, inoise = rf.read_noise(folder / "noise.txt")
         nf_db = rf.noise_figure_db(frequency, inoise)
     except rf.MeasurementError as error:

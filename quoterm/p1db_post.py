@@ -6,13 +6,11 @@ import sys
 
 import numpy as np
 
+from quoterm.rf import MeasurementError
+
 FREQUENCY = 100e6
 LOAD_OHM = 100.0
 LEAST_STEPS = 8
-
-
-class MeasurementError(Exception):
-    pass
 
 
 def read_step(path):

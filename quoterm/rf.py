@@ -1,6 +1,8 @@
 """S-parameters and noise figure from ngspice wrdata files."""
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 
@@ -11,6 +13,14 @@ Z0 = 100.0
 
 class MeasurementError(Exception):
     pass
+
+
+def run_folder(argv):
+    """The bench's run folder: the first argument, else $SIGNOFF_DIR."""
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("give the run folder, or set SIGNOFF_DIR")
+    return Path(folder)
 
 
 def read_wrdata(path, names):

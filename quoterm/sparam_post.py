@@ -1,20 +1,13 @@
 """S-parameter figures from the sparam bench's two drives."""
 
-import os
 import sys
-from pathlib import Path
 
 from quoterm import rf
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("sparam_post: error: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    folder = Path(folder)
-
     try:
+        folder = rf.run_folder(argv)
         frequency, drive1 = rf.read_drive(folder / "sp_port1.txt")
         frequency2, drive2 = rf.read_drive(folder / "sp_port2.txt")
         if len(frequency2) != len(frequency) or not (frequency2 == frequency).all():
