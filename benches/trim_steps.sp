@@ -100,9 +100,11 @@ while code < 32
 end
 
 * figures
-let step_mv = offset_mv[1,31] - offset_mv[0,30]
-let step_min_mv = minimum(abs(step_mv))
-let step_max_mv = maximum(abs(step_mv))
+* Each code up moves the offset down, so a step is counted as the fall from
+* one code to the next and a reversed step reads negative.
+let step_mv = offset_mv[0,30] - offset_mv[1,31]
+let step_min_mv = minimum(step_mv)
+let step_max_mv = maximum(step_mv)
 let step_up_mv = offset_mv[17] - offset_mv[16]
 let range_low_mv = offset_mv[0] - offset_mv[16]
 let range_high_mv = offset_mv[31] - offset_mv[16]
