@@ -1,10 +1,4 @@
-"""Offset trim search at 27 C, then the code held at -20 C and 100 C, in one ngspice session.
-
-The whole search runs in the control block of a single deck, so the mismatch draw
-of the sample stays the same throughout. Offsets are input-referred at the pins,
-with the 50 ohm source in place: the output offset divided by the DC gain from the
-pins, measured at the same code and temperature.
-"""
+"""Offset trim search at 27 C, then the code held at -20 C and 100 C."""
 
 import os
 import pathlib
@@ -72,7 +66,7 @@ def operating_point(code, volts, temperature):
 
 
 def offset_with_gain(code, temperature, name):
-    """Input-referred offset in mV at one code, with the gain taken at that code."""
+    """Input-referred offset in mV at one code: the output offset over the gain from the pins, both at that code."""
     lines = operating_point(code, 0, temperature)
     lines += ["let out0 = v(outp) - v(outn)", 'set out0 = "$&out0"', "let in0 = v(inp) - v(inn)", 'set in0 = "$&in0"']
     lines += operating_point(code, STEP_VOLTS, temperature)
@@ -125,6 +119,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                         steps="\n".join(search_steps()))
+    # The search and the held offsets share one ngspice session, so the sample's
+    # mismatch draw stays the same throughout.
     (folder / "trim_search.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
