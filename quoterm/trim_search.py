@@ -65,12 +65,18 @@ def operating_point(code, volts, temperature):
     return lines
 
 
-def offset_with_gain(code, temperature, name):
-    """Input-referred offset in mV at one code: the output offset over the gain from the pins, both at that code."""
+def gain_at(code, temperature):
+    """DC gain from the pins to the output at one code, kept as $gain; the offset output stays in $out0."""
     lines = operating_point(code, 0, temperature)
     lines += ["let out0 = v(outp) - v(outn)", 'set out0 = "$&out0"', "let in0 = v(inp) - v(inn)", 'set in0 = "$&in0"']
     lines += operating_point(code, STEP_VOLTS, temperature)
     lines += ["let gain = (v(outp) - v(outn) - $out0) / (v(inp) - v(inn) - $in0)", 'set gain = "$&gain"']
+    return lines
+
+
+def offset_with_gain(code, temperature, name):
+    """Input-referred offset in mV at one code: the output offset over the gain from the pins, both at that code."""
+    lines = gain_at(code, temperature)
     lines += [f"let {name} = 1000 * $out0 / $gain", f'set {name} = "$&{name}"']
     return lines
 
@@ -86,7 +92,7 @@ def search_steps():
     # Each op starts a new plot, so a value that must outlive it is kept as a
     # control variable (set NAME) and read back as $NAME.
     steps = ["* gain at the middle code"]
-    steps += offset_with_gain(16, TRIM_TEMPERATURE, "offset16")
+    steps += gain_at(16, TRIM_TEMPERATURE)
     steps += ['set gain16 = "$gain"']
 
     # Successive approximation: a positive offset needs a higher code.
