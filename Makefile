@@ -8,8 +8,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/quoterm_input_stage.gds
 
-.PHONY: all venv test signoff lock clean
+.PHONY: all venv test layout signoff lock clean
 
 all: test signoff
 
@@ -23,8 +24,14 @@ $(VENV)/installed: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core, from the kit's PCells
+layout: $(GDS)
+
+$(GDS): layout/quoterm_input_stage.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

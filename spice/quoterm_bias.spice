@@ -1,15 +1,47 @@
-* quoterm bias mirror
+* quoterm bias: tracking reference and mirror bank
 .subckt quoterm_bias ibias vbn vdd vss
 
-* reference diode
-* One bias unit (10 um, L = 0.5 um) carries the 100 uA from the pin. Every tail
-* is a whole number of these units at the same finger width and length.
+* reference
+* The pin current and twice the tracked current share one diode. Its Vgs less
+* that of a four times wider device falls across XRT, so the tracked current is
+* a weak-inversion delta-Vgs over an rppd. It rises with temperature and with a
+* falling sheet resistance, as the gain of every resistor-loaded stage needs.
+* Current from the pin always flows in XMA, so there is no zero-current state.
+* 40 um / 0.5 um at about 200 uA: moderate inversion, 0.9 mV of Vt sigma
+XMA a a vss vss sg13_lv_nmos w=40u l=0.5u ng=8
+XRI ibias a vss rppd w=2u l=5u ; 660 ohm, keeps pin charge off the reference
+* four of the same at 52 uA in weak inversion, 140 mV below XMA's Vgs
+XMB1 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8
+XMB2 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8
+XMB3 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8
+XMB4 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8
+XRT s vss vss rppd w=4u l=42u ; 2.7 kohm, sets 52 uA at typical
+
+* pmos mirrors
+* One unit is 40 um / 1 um at 26 uA, a low Vsg that leaves XMB its Vds at
+* 1.14 V. Two units sense, four return 2x into XMA (loop gain 0.2 to 0.27), and
+* four feed the bank.
+XMPB1 b b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPB2 b b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPA1 a b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPA2 a b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPA3 a b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPA4 a b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPO1 vbn b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPO2 vbn b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPO3 vbn b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XMPO4 vbn b vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+
+* bank diode
+* One bias unit (10 um, L = 0.5 um) carries the 103 uA tracked current. Every
+* tail is a whole number of these units at the same finger width and length.
 XMD vbn vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-XRS ibias vbn vss rppd w=2u l=5u ; 660 ohm, keeps pin charge off the tails
 
 * decoupling
 XCD vbn vss cap_cmim w=20u l=20u ; 0.6 pF beside about 8 pF of tail gates
+XCB b vdd cap_cmim w=20u l=20u ; holds the mirror gates against supply steps
 
 * wire loads
 XCW1 vbn vss cparasitic c=50f
+XCW2 b vss cparasitic c=20f
 .ends quoterm_bias

@@ -86,11 +86,4 @@ XRFB o1p inn vss rppd w=4u l=3.885u
 XMTF tail vbn vss vss sg13_lv_nmos w=600u l=0.5u ng=120
 * controlled part: 2 mA at vctl near 0.5 V, 20 uA/um keeps its gain to the CMFB high
 XMTC tail vctl vss vss sg13_lv_nmos w=100u l=0.5u ng=20
-
-* wire loads
-XCW1 inp vss cparasitic c=40f
-XCW2 inn vss cparasitic c=40f
-XCW3 o1p vss cparasitic c=30f
-XCW4 o1n vss cparasitic c=30f
-XCW5 tail vss cparasitic c=20f
 .ends quoterm_input_stage
