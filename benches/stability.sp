@@ -26,11 +26,11 @@ rsn inn mid 50
 rmid mid 0 1g
 
 * block, with the vctl wire split into ctl_out (CMFB) and ctl_in (input stage)
-xbias ibias vbn vdd 0 quoterm_bias
+xbias ibias vbn vbc vdd 0 quoterm_bias
 xin inp inn o1p o1n ctl_in vbn vdd_stage1 0 quoterm_input_stage
 xcmfb o1p o1n ctl_out vbn vdd_cmfb 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
-xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vdd 0 quoterm_trim_dac
+xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
 
 * Tian probe: series voltage and shunt current, each driven in its own run

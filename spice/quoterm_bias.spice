@@ -1,15 +1,25 @@
 * quoterm bias: tracking reference and mirror bank
-.subckt quoterm_bias ibias vbn vdd vss
+.subckt quoterm_bias ibias vbn vbc vdd vss
+
+* pin current
+* One bias unit takes the 100 uA from the pin and gives vbc, a current that
+* follows neither temperature nor sheet resistance, for the DAC reference.
+XRI ibias vbc vss rppd w=2u l=5u ; 660 ohm, keeps pin charge off vbc
+XMI vbc vbc vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+XMIC pin_copy vbc vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+XPIC1 pin_copy pin_copy vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XPIC2 pin_copy pin_copy vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XPIA1 a pin_copy vdd vdd sg13_lv_pmos w=40u l=1u ng=8
+XPIA2 a pin_copy vdd vdd sg13_lv_pmos w=40u l=1u ng=8
 
 * reference
-* The pin current and twice the tracked current share one diode. Its Vgs less
+* The pin's copy and twice the tracked current share one diode. Its Vgs less
 * that of a four times wider device falls across XRT, so the tracked current is
 * a weak-inversion delta-Vgs over an rppd. It rises with temperature and with a
 * falling sheet resistance, as the gain of every resistor-loaded stage needs.
-* Current from the pin always flows in XMA, so there is no zero-current state.
+* The pin's copy always flows in XMA, so there is no zero-current state.
 * 40 um / 0.5 um at about 200 uA: moderate inversion, 0.9 mV of Vt sigma
 XMA a a vss vss sg13_lv_nmos w=40u l=0.5u ng=8
-XRI ibias a vss rppd w=2u l=5u ; 660 ohm, keeps pin charge off the reference
 * four of the same at 52 uA in weak inversion, 140 mV below XMA's Vgs
 XMB1 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8
 XMB2 b a s vss sg13_lv_nmos w=40u l=0.5u ng=8

@@ -1,5 +1,5 @@
 * quoterm 5-bit offset trim DAC
-.subckt quoterm_trim_dac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vdd vss
+.subckt quoterm_trim_dac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss
 
 * bit inverters
 * near-minimum, static loads only
@@ -102,13 +102,15 @@ XNSD1 pgate unit vss vss sg13_lv_nmos w=8u l=2u ng=2
 XNSD2 pgate unit vss vss sg13_lv_nmos w=8u l=2u ng=2
 
 * unit reference
-* The step 2 Iu/(A1 gm2) must hold over temperature. One pair at L = 0.5 um
-* loses gm/Id about as fast as A1 and gm2 together (25% from -20 to 100 C).
-* A 1 um replica of each stage would lose 30% per stage, so the step would
-* move near 20% each way.
-XRT vdd gate_high vss rppd w=1u l=26.65u ; 7 kohm sets the gates near 0.81 V
-XRA gate_high gate_low vss rppd w=2u l=4.5u ; 620 ohm, 35 mV, sets 1 mV steps at typical
-XMA gate_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half bias unit, 50 uA
+* The step 2 Iu/(A1 gm2) must hold over temperature and corners. One pair at
+* L = 0.5 um, on a tracked tail, loses gm/Id about as fast as A1 gm2 does. Its
+* drive is half tracked and half from the pin: the tracked half alone made the
+* step follow the square of the bank current, and the pin's half alone made it
+* fall 16% at 100 C.
+XRT vdd gate_high vss rppd w=1u l=13.5u ; 3.6 kohm sets the gates near 0.8 V
+XRA gate_high gate_low vss rppd w=2u l=2.39u ; 340 ohm, 37 mV, sets 1.1 mV steps at typical
+XMA gate_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half bias unit, tracked
+XMAC gate_low vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half of the pin's 100 uA
 
 * replica pair
 * 40 um / 0.5 um at 124 and 73 uA sits at gm/Id 15 to 18, near the signal

@@ -2,34 +2,36 @@ Trim step across process corners
 ================================
 
 The trim range rows need every step between about 0.94 and 1.25 mV at every
-corner and at both temperature ends. The step does not hold that window.
-
-Attempts
---------
-1. First cut, fixed bias (previous session's sign-off run): 0.835 mV at
-   ss_cold to 1.12 mV at ff_cold; range +13.6 / -12.8 mV at ss_cold.
-2. Tracking bias (this change): A1 gm2 now holds within 1% at ss and 7% at ff,
-   but the step is 0.818 to 0.859 mV at ss_cold (range +13.3 / -12.5 mV) and
-   1.058 to 1.126 mV at ff_cold, from `signoff sim signoff/quoterm.toml
-   trim_steps --samples 0` at those corners. At tt one factor at a time moved
-   the least step by -11% (ss), +4% (ff), +6% (100 C), -1% (-20 C), -2.5%
-   (1.14 V), +2.4% (1.26 V) and under 2% for the resistor corners.
-3. Two changes to the DAC reference, each on a hand copy of the tt deck with
-   ss and ff models: the pair's gates raised 45 mV (XRT 18 um instead of
-   26.65 um) left the process shift at -11.8% / +4.7%; an L = 0.13 um pair
-   gave -8.1% / +3.8% but moved the step +15% at 100 C and -7% at -20 C.
+corner and at both temperature ends. With the tracking bias in place the step
+was 0.818 to 0.859 mV at ss_cold (range +13.3 / -12.5 mV) and 1.058 to
+1.126 mV at ff_cold, from `signoff sim signoff/quoterm.toml trim_steps
+--samples 0`. At tt, one factor at a time moved the least step by -11% (ss),
++4% (ff), +6% (100 C), -1% (-20 C), -2.5% (1.14 V), +2.4% (1.26 V) and under
+2% for the resistor corners.
 
 Cause
 -----
-Operating points at tt and ss show where the 11% goes. The unit current is
-gm_D V_A, and both terms ride the tracked current: the pair's tail copy fell
-6.1% and V_A 4.5% at ss, while the bank diode fell only 3%, because the diode
-sits at a higher Vds than the tails when Vt is high. A1 gm2 moved only +0.8%,
-since the stage gains are what the reference holds. So the step goes roughly
-as the square of the tail-copy error, while the signal chain sees it once.
+The unit current is gm_D V_A, and both terms rode the tracked current, so the
+step went roughly as the square of the bank current while A1 gm2 sees it
+once. Operating points at tt and ss: the pair's tail copy fell 6.1% and V_A
+4.2% at ss, while A1 gm2 rose 0.8%. Hand runs with ideal sources in a copy of
+the DAC showed the rest. A constant 103.2 uA in place of the reference's
+output still left ss at -11.2%, so the reference is not the cause. A
+constant V_A and a constant tail together left ss at -4.0%, but moved the step
+-15.8% at 100 C and +13% with wcs resistors.
 
-What is left
-------------
-A reference voltage for V_A that does not follow the tracked current, or
-tails held at the diode's Vds by cascodes, would remove the square. Neither
-is built. The range rows stay on the pending list with the figures above.
+Two changes that did not help: the pair's gates raised 45 mV (XRT 18 um)
+brought the tail's Vds to the diode's and left ss at -11.8%; an L = 0.13 um
+pair gave -8.1% at ss but +15% at 100 C.
+
+Fix
+---
+V_A is now made by two half units, one on the tracked vbn and one on vbc, a
+copy of the pin current that follows neither temperature nor sheet
+resistance. The bias cell gives vbc from its own diode and feeds XMA through
+a PMOS copy, so the reference keeps its start-up current. By hand at tt the
+step then moved -10.5% (ss), +3.5% (ff), +0.8% (100 C), +2.7% (-20 C) and
+1.3% with the resistor corners. With XRA set for 1.1 mV at typical,
+`signoff sim signoff/quoterm.toml trim_steps --samples 0` at -20 and 100 C of
+every corner gave steps of 0.946 to 1.219 mV and ranges of at least +15.44 /
+-14.44 mV, and 30 samples at tt gave 0.962 to 1.199 mV.
