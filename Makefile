@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/quoterm_input_stage.gds
 
-.PHONY: all venv test layout signoff lock clean
+.PHONY: all venv test layout signoff crossings lock clean
 
 all: test signoff
 
@@ -36,6 +36,11 @@ signoff: venv layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Conditions that are not corners of the specification, outside CI; writes
+# build/crossings/table.md, which doc/crossings.rst records
+crossings: venv layout
+	$(PYTHON) tools/crossings.py -j 8
 
 lock:
 	signoff lock

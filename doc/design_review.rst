@@ -90,6 +90,9 @@ Findings on the plan
 Cases from a second reading
 ---------------------------
 
+These are numbered S1 to S3 here, so that the numbers 10 to 15 stay with the
+review of the revised plan below.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 28 30
@@ -99,7 +102,7 @@ Cases from a second reading
      - Severity
      - Fix
      - Covered by
-   * - 10
+   * - S1
      - The plan's CMFB drives vctl straight from its NMOS pair, whose common
        source sits at 0.47 to 0.54 V while vctl must be 0.56 to 0.59 V. A
        stability bench run with that structure in place of the CMFB (in a
@@ -113,7 +116,7 @@ Cases from a second reading
        anywhere from 0.4 to 0.6 V with every device saturated.
      - cmfb_o1_error row (stability bench, every corner, within 20 mV); the
        bench prints the loop's DC gain.
-   * - 11
+   * - S2
      - A replica pair at the signal path's current density, on the 0.09 mA
        left for the DAC reference, has about 11 mV of offset sigma against a
        20 mV drive, so the unit current and the trim step become almost
@@ -125,7 +128,7 @@ Cases from a second reading
        A1 gm2 over temperature (see the note on the DAC replica).
      - trim_step_min_mismatch and trim_step_max_mismatch rows (trim_steps
        bench, 30 samples); the model's 1000-seed yield once it is built.
-   * - 12
+   * - S3
      - No bench checked the DAC's range or step, so a unit current off by a
        factor of two would pass every row with half the specified range.
      - high
@@ -134,3 +137,75 @@ Cases from a second reading
      - trim_step_min, trim_step_max, trim_range_low and trim_range_high rows
        (trim_steps bench, every corner). The range misses at ss_cold and
        ss_hot stand on the pending list.
+
+Cases from the review of the revised plan
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Result
+     - Covered by
+   * - 10
+     - Output current and gain moves alone cannot lift the function row
+       from 10.3 dB at ss_hot within the power budget.
+     - high
+     - Fixed. quoterm_bias makes a tracked current (a weak-inversion
+       delta-Vgs over an rppd, fed from the pin) that rises with temperature
+       and falling sheet resistance, and every tail, the CMFB reference and
+       half of the DAC drive take it from vbn. The loss from tt to ss_hot
+       fell from 3.83 dB to 0.66 dB (83% cancelled). The output stage needed
+       no top-up.
+     - function row at every corner (14.22 dB at ss_hot, 13.85 dB least at
+       ss_cold); the reference_loop_gain and reference_peaking rows
+       (reference bench, every corner); the ff hot crossings.
+   * - 11
+     - A start-up bench judged against an operating point can share a dead
+       state with it.
+     - high
+     - Fixed. The startup command bench solves the op with vdd and ibias at
+       their final dc values, judges every bias node and the reference's
+       loop nodes against it, solves the reference from a .nodeset and from
+       zero, and compares the settled supply current with the op's and with
+       a design value per corner. A planted slip (the pin's copy landing on
+       the top of XRT) leaves only the dead state: every solve agrees with
+       the transient there, and only the design ratio (about 0.02) shows it.
+     - startup, startup_supply_ratio, startup_supply_design and
+       startup_reference_state rows (every corner); the fault
+       reference_no_pin_current, caught by startup_supply_design.
+   * - 12
+     - ff at 1.14 V, 100 C with bcs resistors is as low in gain as ss_hot and
+       is not a corner.
+     - medium
+     - Run. With the tracking bias the function figure there is far above
+       the 12.7 dB budget.
+     - doc/crossings.rst (make crossings).
+   * - 13
+     - The trim-step ceiling was checked only where ff is cold.
+     - medium
+     - Fixed. The four trim_steps rows run at -20 and 100 C of every corner.
+       That showed the step following the square of the bank current at ss;
+       the DAC drive is now half tracked and half from the pin's current.
+       Steps are 0.946 to 1.219 mV and the ranges at least +15.44 /
+       -14.44 mV.
+     - trim_step_min, trim_step_max, trim_range_low and trim_range_high
+       rows with at = {temp = [-20, 100]}; the two mismatch rows.
+   * - 14
+     - Under the layout key the offset sigma would be taken on finger-by-
+       finger devices and read low.
+     - medium
+     - Fixed. The offset bench is a command bench that includes the
+       schematic netlists of all six cells, whatever the layout key gives
+       the other benches, and says so in its log.
+     - offset_sigma row (30 samples); the extracted value is recorded in the
+       README beside it.
+   * - 15
+     - Hot with high resistors has the worst match.
+     - medium
+     - Covered. The locked limits hold the fifth corner ss_hot_wcs, and the
+       s11 row is judged there on the extracted core.
+     - s11 row at ss_hot_wcs.

@@ -1,0 +1,185 @@
+Crossings
+=========
+
+The specification's five corners leave out some crossings of process, supply,
+temperature and passives that could still be worst for a row. We run them
+outside CI with ``make crossings``, which calls ``tools/crossings.py``. It
+runs the function, sparam, noise, stability, startup and trim_steps benches
+through the configuration ``signoff/crossings/quoterm_crossings.toml``, which
+includes the sign-off configuration and adds the crossings as corners, and it
+writes every printed figure to ``build/crossings/figures.csv`` and
+``build/crossings/table.md``. The input stage is the extracted layout, and the
+other blocks are schematics, as in sign-off.
+
+Run of 2026-12-23
+-----------------
+
+The run went from 07:58 to 08:19 UTC on commit c94b46d with the bench changes
+of this commit not yet in (the circuits were the same), with these commands:
+
+.. code-block:: none
+
+   signoff sim -j 2 --samples 0 --out build/crossings/signoff/temp_100 signoff/crossings/quoterm_crossings.toml function sparam noise stability startup trim_steps --corner ff_hot_1v14,ff_hot_1v26 --at temp=100
+   signoff sim -j 2 --samples 0 --out build/crossings/signoff/temp_27 signoff/crossings/quoterm_crossings.toml function sparam noise stability startup trim_steps --corner tt_1v14,tt_1v26 --at temp=27
+   signoff sim -j 2 --samples 0 --out build/crossings/signoff/temp_-20 signoff/crossings/quoterm_crossings.toml function sparam noise stability startup trim_steps --corner ff_cold_wcs,ss_cold_bcs --at temp=-20
+
+The first two exited 0. The third exited 1, because one row missed (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - ff_hot_1v14
+     - ff
+     - 1.14 V
+     - 100 C
+     - bcs
+   * - ff_hot_1v26
+     - ff
+     - 1.26 V
+     - 100 C
+     - bcs
+   * - tt_1v14
+     - tt
+     - 1.14 V
+     - 27 C
+     - typical
+   * - tt_1v26
+     - tt
+     - 1.26 V
+     - 27 C
+     - typical
+   * - ff_cold_wcs
+     - ff
+     - 1.26 V
+     - -20 C
+     - wcs
+   * - ss_cold_bcs
+     - ss
+     - 1.14 V
+     - -20 C
+     - bcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot_1v14
+     - ff_hot_1v26
+     - tt_1v14
+     - tt_1v26
+     - ff_cold_wcs
+     - ss_cold_bcs
+   * - function gain (dB)
+     - 15.28
+     - 16.19
+     - 14.30
+     - 15.41
+     - 16.09
+     - 13.42
+   * - Sdd21 (dB)
+     - 16.65
+     - 17.47
+     - 16.03
+     - 17.04
+     - 17.95
+     - 14.88
+   * - bandwidth (GHz)
+     - 1.562
+     - 1.573
+     - 1.414
+     - 1.421
+     - 1.270
+     - 1.495
+   * - peaking (dB)
+     - 0.015
+     - 0.015
+     - 0.019
+     - 0.019
+     - 0.024
+     - 0.017
+   * - worst Sdd11 (dB)
+     - -14.08
+     - -14.50
+     - -12.55
+     - -13.01
+     - -12.09
+     - -14.01
+   * - mu, least
+     - 1.811
+     - 1.815
+     - 1.766
+     - 1.772
+     - 1.738
+     - 1.793
+   * - NF at 500 MHz (dB)
+     - 4.71
+     - 4.54
+     - 4.38
+     - 4.19
+     - 3.64
+     - 4.22
+   * - CMFB phase margin (deg)
+     - 78.8
+     - 74.5
+     - 71.2
+     - 67.8
+     - 58.6
+     - 72.2
+   * - o1 error (mV)
+     - -2.65
+     - -3.23
+     - -0.71
+     - -1.20
+     - -1.05
+     - 0.36
+   * - start-up settling (us)
+     - 0.995
+     - 0.996
+     - 0.996
+     - 0.997
+     - 0.997
+     - 0.996
+   * - trim step, least (mV)
+     - 1.081
+     - 1.113
+     - 1.041
+     - 1.080
+     - 1.159
+     - 0.946
+   * - trim step, greatest (mV)
+     - 1.128
+     - 1.164
+     - 1.099
+     - 1.145
+     - **1.269**
+     - 1.000
+   * - trim range from code 16 (mV)
+     - +17.55 / -16.43
+     - +18.09 / -16.93
+     - +16.98 / -15.88
+     - +17.65 / -16.50
+     - +19.15 / -17.89
+     - +15.44 / -14.44
+
+At the two ff hot conditions the startup bench was still the old deck, which
+prints settling time alone. At the other four the new bench gave a settled
+supply current equal to its operating point's (ratio 1.000), within 0.03% of
+the design value, and reference states within 0.05 mV of each other.
+
+Findings
+--------
+
+Case 12 of the review (ff at 1.14 V, 100 C, bcs) now gives 15.28 dB on the
+function row, 2.6 dB above the 12.7 dB budget, because the tracking bias
+raises the current there.
+
+ff with wcs resistors at 1.26 V and -20 C misses the trim_step_max row:
+1.269 mV against 1.25 mV. Fast devices, high resistors, cold and the high
+supply each raise the step a little (by hand at tt, +3.5%, +1.3%, +2.7% and
++2.1%), and no corner of the specification puts all four together. It stays
+on the pending list as a crossing miss.
