@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/quoterm_input_stage.gds
 
-.PHONY: all venv test layout signoff crossings lock clean
+.PHONY: all venv test layout layout-image signoff crossings lock clean
 
 all: test signoff
 
@@ -29,6 +29,10 @@ layout: $(GDS)
 
 $(GDS): layout/quoterm_input_stage.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+
+# The committed picture of the drawn core, made from the GDS
+layout-image: $(GDS)
+	$(PYTHON_EXE) layout/render.py $(GDS) doc/images/quoterm_input_stage.png
 
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
 signoff: venv layout

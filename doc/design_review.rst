@@ -198,11 +198,15 @@ Cases from the review of the revised plan
      - Under the layout key the offset sigma would be taken on finger-by-
        finger devices and read low.
      - medium
-     - Fixed. The offset bench is a command bench that includes the
-       schematic netlists of all six cells, whatever the layout key gives
-       the other benches, and says so in its log.
-     - offset_sigma row (30 samples); the extracted value is recorded in the
-       README beside it.
+     - Still open, on the pending list with a reason starting 'tool:'. A
+       command bench that includes the schematic netlists of all six cells
+       gave the same per-sample offset as the deck on the schematic, but
+       signoff refuses a command bench that never reads $SIGNOFF_NETLIST.
+       The deck therefore stays, the row is judged on the extracted core, and
+       the schematic figure from `signoff sim --schematic` over the same 30
+       samples stands beside it in the README.
+     - offset_sigma row (30 samples, extracted core); the schematic run
+       recorded in the README.
    * - 15
      - Hot with high resistors has the worst match.
      - medium

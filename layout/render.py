@@ -1,0 +1,13 @@
+# Picture of the drawn input stage for the README, written by `make layout-image` to doc/images/quoterm_input_stage.png
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.zoom_fit()
+view.save_image(png, 900, 570)

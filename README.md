@@ -14,65 +14,97 @@ inp ----+--| M1 pair |--o1--| M2 pair |--o2--| M3 pair |   50 ohm  50 ohm
 inn ----+--|   RL1   |--o1--|   RL2   |--o2--|  tail   |   |       |
         +--/\/\--+       |          ^                      outp    outn
                        CMFB --vctl  +-- trim DAC (trim4..trim0)
-                         |
-ibias ---- bias mirror (vbn to every tail, the DAC reference and the CMFB)
+                         |                    |
+ibias ---- tracking reference --vbn (tracked) to every tail, the CMFB and the DAC
+                         +------vbc (pin current) to the DAC's drive
 ```
 
 The first stage's pair is 32 separate instances a side, so the kit's gate
 resistance is divided down to about 1 Ω. The CMFB holds the first stage's
 output common mode at a replica of RL1's drop, and through RF it also sets the
-input common mode. The trim DAC steers binary-weighted units into the second
-stage's loads, and its unit current comes from a transconductor reference that
-follows the gain of stages 1 and 2 over temperature.
+input common mode. The bias cell turns the 100 µA from the pin into a tracked
+current, a weak-inversion ΔVgs across an rppd, which rises with temperature
+and with falling sheet resistance as each stage's gain (gm/Id)·(I·R) needs,
+so the gain holds within 2 dB over the corners. The trim DAC steers
+binary-weighted units into the second stage's loads. Its unit current comes
+from a transconductor reference on the tracked current, driven half from the
+tracked current and half from the pin's, so the step holds over temperature
+and corners.
+
+The input stage is drawn (`layout/quoterm_input_stage.py`, from the kit's
+PCells) and every bench simulates its extracted netlist in the whole block.
+The other blocks are schematics with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one sign-off run, `make signoff`
-(`signoff run signoff/quoterm.toml`) on this tree, 2026-12-23, and every one is
-from the schematic: no block is drawn yet, so nothing is from an extracted
-layout. The typical corner is tt, 1.2 V, 27 °C. The range spans the four
-corners tt, ss_hot, ss_cold and ff_cold, or the 30 mismatch samples at tt.
+The figures below come from `signoff sim` runs of the benches in
+`signoff/quoterm.toml` on this tree on 2026-12-23, each at the five corners of
+the specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row
+says otherwise, or over the 30 mismatch samples at tt. The input stage is its
+extracted layout in every run, marked "extracted"; the other blocks are
+schematics. The typical corner is tt, 1.2 V, 27 °C.
 
 | Row | Limit | Typical | Range | Status |
 |---|---|---|---|---|
-| Sdd21 at 100 MHz | ≥ 12 dB | 15.87 dB | 12.08 to 18.97 dB | met on the schematic |
-| −3 dB bandwidth | ≥ 1 GHz | 1.35 GHz | 1.20 to 1.50 GHz | met on the schematic |
-| Peaking | ≤ 1 dB | 0.02 dB | 0.02 to 0.03 dB | met on the schematic |
-| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.3 dB | −13.9 to −12.1 dB | met on the schematic |
-| Noise figure at 500 MHz | ≤ 6.5 dB | 4.48 dB | 3.56 to 5.94 dB | met on the schematic |
-| Offset sigma before trim | ≤ 4 mV | 0.87 mV | 30 samples | met on the schematic |
-| Offset after trim at 27 °C | ±1 mV | | −0.50 to +0.51 mV | met on the schematic |
-| Offset at −20 and 100 °C, code held | ±2 mV | | −0.55 to +0.57 mV | met on the schematic |
-| Supply power | ≤ 26 mW | 21.4 mW | tt only | met on the schematic |
-| Function, 100 MHz sine, typical | ≥ 12 dB | 14.1 dB | tt only | met on the schematic |
-| Function, every corner | ≥ 12 dB | 14.1 dB | 10.3 (ss_hot) to 17.2 dB | missed at ss_hot, pending |
-| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.77 | 1.72 to 1.81 | met on the schematic |
-| CMFB phase margin | ≥ 45° | 68.4° | 62.8 to 82.1° | met on the schematic |
-| Start-up settling from the ramp's start | ≤ 2 µs | 0.99 µs | 0.99 to 1.00 µs | met on the schematic |
+| Sdd21 at 100 MHz | ≥ 12 dB | 16.56 dB | 15.66 to 16.98 dB | met, extracted |
+| −3 dB bandwidth | ≥ 1 GHz | 1.42 GHz | 1.27 to 1.56 GHz | met, extracted |
+| Peaking | ≤ 1 dB | 0.02 dB | 0.02 dB | met, extracted |
+| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.8 dB | −14.8 to −11.4 dB (ss_hot_wcs) | met, extracted |
+| Noise figure at 500 MHz | ≤ 6.5 dB | 4.28 dB | 3.77 to 5.01 dB | met, extracted |
+| Offset sigma before trim | ≤ 4 mV | 0.80 mV | 30 samples | met, extracted; 0.88 mV on the schematic |
+| Offset after trim at 27 °C | ±1 mV | | −0.57 to +0.51 mV | met, extracted |
+| Offset at −20 and 100 °C, code held | ±2 mV | | −0.58 to +0.57 mV | met, extracted |
+| Supply power | ≤ 26 mW | 23.2 mW | tt only | met, extracted |
+| Function, 100 MHz sine, typical | ≥ 12 dB | 14.9 dB | tt only | met, extracted |
+| Function, every corner | ≥ 12 dB | 14.9 dB | 13.85 (ss_cold) to 15.72 dB | met, extracted |
+| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.77 | 1.71 to 1.81 | met, extracted |
+| CMFB phase margin | ≥ 45° | 69.4° | 63.3 to 84.9° | met, extracted |
+| Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, extracted |
 | Model noise figure against .noise | ±0.5 dB | | | model not built, pending |
-| Noise figure at typical (stretch) | ≤ 5 dB | 4.48 dB | tt only | met on the schematic |
-| Output P1dB (stretch) | ≥ −12 dBm | −14.8 dBm | tt only | missed, listed |
+| Noise figure at typical (stretch) | ≤ 5 dB | 4.28 dB | tt only | met, extracted |
+| Output P1dB (stretch) | ≥ −12 dBm | −14.4 dBm | tt only | missed, listed |
 
-The project adds rows of its own for cases found in review: the CMFB's o1
-error (−1.2 to +0.5 mV against ±20 mV), the trim step over all 32 codes
-(0.83 to 1.12 mV against 0.8 to 1.25 mV, and 0.88 to 1.13 mV over 30 samples)
-and the trim range (+16.0 / −15.0 mV at typical, short at ss_cold and ss_hot).
+The project's own rows, each guarding a case found in review, all hold: the
+CMFB's o1 error (−1.1 to +0.4 mV against ±20 mV); the trim step over all 32
+codes at −20 and 100 °C of every corner (0.946 to 1.219 mV against 0.8 to
+1.25 mV, and 0.962 to 1.199 mV over 30 samples); the trim range (at least
++15.44 / −14.44 mV); the bias reference's loop gain (0.20 to 0.27 against 0.5)
+and its closed-loop peaking (none); the start-up supply current against the
+operating point's and the design value (ratio 1.000), and the reference's
+state from a .nodeset against the state from zero (within 0.05 mV); the
+source common-mode window (below).
 
-What is not met or not built yet is listed, with its reason, in
-`signoff/pending`, which CI prints. The design review and its tests are in
-`doc/design_review.rst`, and each design failure met so far has a note in
-`doc/failures/`.
+The drawn input stage has its own sign-off, `signoff/quoterm_input_stage.toml`:
+DRC clean, LVS matched, and its gain from the gates to o1 between 2.2 and 3.2
+at the five corners (row 2.0 to 3.5), with a planted layout fault caught.
+
+![The drawn input stage](doc/images/quoterm_input_stage.png)
+
+A DC-coupled source brings its own common mode. With the source's centre tap
+driven off the block's own input level (0.81 to 0.95 V over the corners), the
+function, Sdd11 and o1-error rows still hold from 300 mV below that level
+(ss corners; 400 mV at tt and ff_cold) to at least 400 mV above it, where the
+sweep stops: a source common mode of 0.60 to 1.21 V is accepted at every
+corner.
+
+The crossings that are not corners (`make crossings`) are recorded in
+`doc/crossings.rst`. What is not met or not built yet is listed, with its
+reason, in `signoff/pending`, which CI prints. The design review and its tests
+are in `doc/design_review.rst`, and each design failure met so far has a note
+in `doc/failures/`.
 
 ## Setting up
 
 The sign-off command `signoff` is a tool the project needs, together with
-ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the
+ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Its last line is the
 verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list.
 
 ```
 make test       # Python environment in build/venv, then the measurement tests
-make signoff    # signoff run on every configuration in signoff/
+make layout     # build/gds/quoterm_input_stage.gds from the kit's PCells (klayout)
+make signoff    # signoff run on every configuration in signoff/ (draws the layout first)
+make crossings  # conditions that are not corners, outside CI (doc/crossings.rst)
 ```
 
 `bash .ci/run` does both on a fresh machine, as CI does. The Python code needs
@@ -85,8 +117,10 @@ written out in numpy.
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `quoterm.spice` (wiring only) |
-| `benches/` | ngspice decks run by the sign-off configuration |
-| `quoterm/` | Python measurement code: S-parameters, noise figure, P1dB, the trim search |
-| `tests/` | pytest tests of the measurement code; decks they run are in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design-failure notes and notes on the kit |
+| `layout/` | The klayout.db script that draws the input stage, and the script for its picture |
+| `benches/` | ngspice decks run by the sign-off configurations |
+| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window |
+| `tools/` | The crossings runner |
+| `tests/` | pytest tests of the measurement code (decks they run are in `tests/cases/`), and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations (the whole block, and the drawn input stage alone), the locked limits, the pending list, and the crossings configuration |
+| `doc/` | Design review, crossings, design-failure notes, notes on the kit, and the layout picture |
