@@ -188,8 +188,10 @@ Cases from the review of the revised plan
      - The trim-step ceiling was checked only where ff is cold.
      - medium
      - Fixed. The four trim_steps rows run at -20 and 100 C of every corner.
-       That showed the step following the square of the bank current at ss;
-       the DAC drive is now half tracked and half from the pin's current.
+       That showed the step 11% low at ss and 7% high at 100 C. The DAC drive
+       is now half tracked and half from the pin's current, which removes the
+       temperature rise (the ss shift stays, about -10%), and the step is set
+       to about 1.1 mV at typical.
        Steps are 0.946 to 1.219 mV and the ranges at least +15.44 /
        -14.44 mV.
      - trim_step_min, trim_step_max, trim_range_low and trim_range_high

@@ -104,9 +104,9 @@ XNSD2 pgate unit vss vss sg13_lv_nmos w=8u l=2u ng=2
 * unit reference
 * The step 2 Iu/(A1 gm2) must hold over temperature and corners. One pair at
 * L = 0.5 um, on a tracked tail, loses gm/Id about as fast as A1 gm2 does. Its
-* drive is half tracked and half from the pin: the tracked half alone made the
-* step follow the square of the bank current, and the pin's half alone made it
-* fall 16% at 100 C.
+* drive is half tracked and half from the pin: a tracked drive alone made the
+* step rise 7% at 100 C, and a constant one made it fall 4% there and move 5%
+* with the resistor corners.
 XRT vdd gate_high vss rppd w=1u l=13.5u ; 3.6 kohm sets the gates near 0.8 V
 XRA gate_high gate_low vss rppd w=2u l=2.39u ; 340 ohm, 37 mV, sets 1.1 mV steps at typical
 XMA gate_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half bias unit, tracked

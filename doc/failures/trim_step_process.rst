@@ -26,12 +26,19 @@ pair gave -8.1% at ss but +15% at 100 C.
 
 Fix
 ---
-V_A is now made by two half units, one on the tracked vbn and one on vbc, a
-copy of the pin current that follows neither temperature nor sheet
-resistance. The bias cell gives vbc from its own diode and feeds XMA through
-a PMOS copy, so the reference keeps its start-up current. By hand at tt the
-step then moved -10.5% (ss), +3.5% (ff), +0.8% (100 C), +2.7% (-20 C) and
-1.3% with the resistor corners. With XRA set for 1.1 mV at typical,
-`signoff sim signoff/quoterm.toml trim_steps --samples 0` at -20 and 100 C of
-every corner gave steps of 0.946 to 1.219 mV and ranges of at least +15.44 /
--14.44 mV, and 30 samples at tt gave 0.962 to 1.199 mV.
+The ss shift was not removed. What the hand runs did show is that the drive
+voltage V_A sets the temperature and resistor behaviour: a tracked V_A alone
+gave +6.8% at 100 C, a constant V_A alone gave -3.7% at 100 C and -5.6% /
++5.2% with bcs / wcs resistors. V_A is now made by two half units, one on the
+tracked vbn and one on vbc, a copy of the pin current that follows neither
+temperature nor sheet resistance. The bias cell gives vbc from its own diode
+and feeds XMA through a PMOS copy, so the reference keeps its start-up
+current. By hand at tt the step then moved -10.5% (ss), +3.5% (ff), +0.8%
+(100 C), +2.7% (-20 C) and 1.3% with the resistor corners. With the
+temperature rise gone, the spread over corners and temperature ends fits the
+window once the step is set to about 1.1 mV at typical (XRA). `signoff sim
+signoff/quoterm.toml trim_steps --samples 0` at -20 and 100 C of every corner
+then gave steps of 0.946 to 1.219 mV and ranges of at least +15.44 /
+-14.44 mV, and 30 samples at tt gave 0.962 to 1.199 mV. The margin is about
+3% at each end, and the crossing of ff, wcs, 1.26 V and -20 C exceeds the
+1.25 mV ceiling (doc/crossings.rst).
