@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/quoterm_input_stage.gds
 
-.PHONY: all venv test layout layout-image signoff crossings lock clean
+.PHONY: all venv test layout layout-image signoff crossings datasheet datasheet-table lock clean
 
 all: test signoff
 
@@ -45,6 +45,30 @@ signoff: venv layout
 # build/crossings/table.md, which doc/crossings.rst records
 crossings: venv layout
 	$(PYTHON) tools/crossings.py -j 8
+
+# Offset trim yield: the offset_pairs bench over 30 samples at each corner,
+# then 1000 seeds a corner drawn from the block shares; writes
+# build/yield/yield.md and build/yield/contributors.json
+.PHONY: yield
+YIELD_JOBS ?= 2
+yield: venv layout
+	signoff sim -j $(YIELD_JOBS) --out build/yield/runs --samples 30 \
+	  --corner tt,ss_hot,ss_hot_wcs,ss_cold,ff_cold signoff/quoterm.toml offset_pairs
+	$(PYTHON) -m quoterm.offset_yield
+
+# Curves in doc/images/datasheet_*.png, Touchstone files and key figures in
+# build/datasheet, from one run of the benches; then the model's error budget
+# and its sweep over temperature in build/budget
+datasheet: venv layout build/yield/contributors.json
+	$(PYTHON) tools/datasheet.py
+	$(PYTHON) tools/budget.py
+
+build/yield/contributors.json:
+	$(MAKE) yield
+
+# The datasheet's table of rows, from the values that make signoff left
+datasheet-table: venv
+	$(PYTHON) tools/rows_table.py
 
 lock:
 	signoff lock

@@ -33,6 +33,10 @@ clp outp 0 100f
 cln outn 0 100f
 
 .control
+* Solve with KLU. Sparse reorders the extracted input stage's matrix from
+* scratch on every op, which took most of this bench's run time.
+option klu
+
 * Every op opens a new plot, so results are carried to the constants plot by value.
 op
 let high = v(vdd)
@@ -64,10 +68,14 @@ let pin_ratio = ($vin_up - $vin_down) / 2m
 
 * offset at every code
 * The end codes leave about 75 mV at the output, where the output stage
-* compresses, so each code is measured near its own null: two passes move the
+* compresses, so each code is measured near its own null. Every pass moves the
 * source to the estimate, and only the small residual is divided by the gain.
+* A pass leaves a small fraction of the residual, so a code that starts from
+* the last null less the last step needs two passes. The first two codes start
+* from zero and take four.
 let offset_mv = vector(32)
 let code = 0
+let fall = 0
 while code < 32
   let level = $supply * (floor(code / 16) % 2)
   alter vt4 dc=$&level
@@ -79,9 +87,15 @@ while code < 32
   alter vt1 dc=$&level
   let level = $supply * (code % 2)
   alter vt0 dc=$&level
-  let source = 0
+
+  * passes
+  let passes = 2
+  if code < 2
+    let source = 0
+    let passes = 4
+  end
   let pass = 0
-  while pass < 3
+  while pass < passes
     alter vsp dc=$&source
     alter vsn dc=$&source
     op
@@ -96,6 +110,12 @@ while code < 32
     let pass = pass + 1
   end
   let offset_mv[code] = 1000 * estimate
+
+  * next code's first guess
+  if code > 0
+    let fall = offset_mv[code - 1] / 1000 - estimate
+  end
+  let source = -0.5 * (estimate - fall) / pin_ratio
   let code = code + 1
 end
 
@@ -109,5 +129,15 @@ let step_up_mv = offset_mv[17] - offset_mv[16]
 let range_low_mv = offset_mv[0] - offset_mv[16]
 let range_high_mv = offset_mv[31] - offset_mv[16]
 print dc_gain step_up_mv step_min_mv step_max_mv range_low_mv range_high_mv
+
+* offset per code
+echo code offset_mv > trim_codes.txt
+let code = 0
+while code < 32
+  let value = offset_mv[code]
+  echo $&code $&value >> trim_codes.txt
+  let code = code + 1
+end
+echo points 32 >> trim_codes.txt
 .endc
 .end

@@ -215,3 +215,56 @@ Cases from the review of the revised plan
      - Covered. The locked limits hold the fifth corner ss_hot_wcs, and the
        s11 row is judged there on the extracted core.
      - s11 row at ss_hot_wcs.
+
+Findings on the model
+---------------------
+
+A review of the model, its bench and its fault raised these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A model whose noise parameters were read off the whole block's own
+       .noise run would agree with it by construction.
+     - high
+     - Every parameter comes from a block simulated alone at the block's
+       operating point: the input stage with its gates and o1 held (gm1,
+       gds1, the capacitances), with its tail off (RL1, RF), with its gates
+       held and o1 free (Rn), and stage 2 onward driven at o1 (its load on
+       o1, A2, the gain to the pins, its noise). The whole block's .noise
+       run is used only as the figure to meet.
+     - model_nf row at every corner; each run's model.json names the block
+       simulation behind every parameter.
+   * - 17
+     - The specification's high-loop-gain expression reads 0.7 dB low at
+       typical (3.56 dB against 4.28 dB), so a model built on it alone would
+       miss the 0.5 dB agreement.
+     - high
+     - The model solves the two-node half circuit exactly, with every
+       internal source at the circuit temperature and the source at 290 K,
+       and prints the expression beside it (nf_expression_db).
+     - model_nf row; tests of the half circuit worked by hand, at 100 C, and
+       of the expression where it is exact (gm1 very large).
+   * - 18
+     - A slip in a circuit moves the block and its model together, so
+       model_nf alone never catches it.
+     - medium
+     - The model's own Sdd21 at 100 MHz is held to the specification's
+       12 dB at every corner (row model_s21).
+     - The planted fault stage2_load_halved (RL2 drawn at twice its width),
+       which the model sees through its stage-2 block simulation.
+   * - 19
+     - The o2 pole fitted at 1 GHz stands for two poles (o2 and the output),
+       so the model's bandwidth reads high.
+     - low
+     - Not fixed. The model's bandwidth is 5 to 6% above the transistors' at
+       every corner and is printed beside it, unjudged. The bandwidth row is
+       judged on the transistors.
+     - bw_model_ghz beside bw_ghz in every model run.

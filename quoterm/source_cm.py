@@ -67,6 +67,9 @@ cln outn 0 100f
 
 .control
 set num_threads=1
+* KLU, because Sparse reorders the extracted input stage's matrix on every
+* analysis. It is set per deck, never in [spice], as .noise must not use it.
+option klu
 set wr_vecnames
 set wr_singlescale
 save v(inp) v(inn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.xcmfb.ref) i(vm1) i(vm2)

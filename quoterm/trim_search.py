@@ -16,27 +16,26 @@ BENCH = """* quoterm trim search
 .include {header}
 .include {netlist}
 .include {root}/spice/quoterm.spice
-.param b0=0 b1=0 b2=0 b3=0 b4=1 vd=0
 
 * supply and bias
 vdd vdd 0 {{vdd}}
 ibias vdd ibias 100u
 
-* trim code, through 1 kohm
-vt0 t0 0 {{b0*vdd}}
-vt1 t1 0 {{b1*vdd}}
-vt2 t2 0 {{b2*vdd}}
-vt3 t3 0 {{b3*vdd}}
-vt4 t4 0 {{b4*vdd}}
+* trim code 16, through 1 kohm
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 {{vdd}}
 rt0 t0 trim0 1k
 rt1 t1 trim1 1k
 rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 
-* source: 50 ohm a side, DC differential vd, centre tap open
-vsp sp mid {{vd/2}}
-vsn mid sn {{vd/2}}
+* source: 50 ohm a side, centre tap open
+vsp sp mid 0
+vsn mid sn 0
 rmid mid 0 1g
 rsp sp inp 50
 rsn sn inn 50
@@ -49,6 +48,7 @@ rln lmid outn 50
 
 .control
 set num_threads=1
+option klu
 {steps}
 .endc
 .end
@@ -59,9 +59,10 @@ def operating_point(code, volts, temperature):
     """Set the code (a number or a control vector), the source and the temperature, then solve."""
     lines = [f"let code_now = {code}"]
     for bit in range(BITS):
-        lines.append(f"let bit{bit} = floor(code_now / {2**bit}) - 2 * floor(code_now / {2 ** (bit + 1)})")
-        lines.append(f"alterparam b{bit} = $&bit{bit}")
-    lines += [f"alterparam vd = {volts}", "reset", f"option temp = {temperature}", "op"]
+        lines.append(f"let level = $supply * (floor(code_now / {2**bit}) - 2 * floor(code_now / {2 ** (bit + 1)}))")
+        lines.append(f"alter vt{bit} dc = $&level")
+    lines += [f"let level = {volts} / 2", "alter vsp dc = $&level", "alter vsn dc = $&level",
+              f"option temp = {temperature}", "op"]
     return lines
 
 
@@ -91,7 +92,10 @@ def offset_at(code, name):
 def search_steps():
     # Each op starts a new plot, so a value that must outlive it is kept as a
     # control variable (set NAME) and read back as $NAME.
-    steps = ["* gain at the middle code"]
+    # The code and the source are set with alter, not alterparam, because the
+    # reset that alterparam needs re-reads the whole netlist and drops option klu.
+    steps = ["* supply", "let supply = @vdd[dc]", 'set supply = "$&supply"']
+    steps += ["", "* gain at the middle code"]
     steps += gain_at(16, TRIM_TEMPERATURE)
     steps += ['set gain16 = "$gain"']
 
