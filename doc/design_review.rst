@@ -192,7 +192,7 @@ Cases from the review of the revised plan
        is now half tracked and half from the pin's current, which removes the
        temperature rise (the ss shift stays, about -10%), and the step is set
        to about 1.1 mV at typical.
-       Steps are 0.946 to 1.219 mV and the ranges at least +15.44 /
+       Steps are 0.946 to 1.222 mV and the ranges at least +15.44 /
        -14.44 mV.
      - trim_step_min, trim_step_max, trim_range_low and trim_range_high
        rows with at = {temp = [-20, 100]}; the two mismatch rows.
@@ -268,3 +268,12 @@ A review of the model, its bench and its fault raised these cases.
        every corner and is printed beside it, unjudged. The bandwidth row is
        judged on the transistors.
      - bw_model_ghz beside bw_ghz in every model run.
+   * - 20
+     - The trim step's mismatch rows are taken at tt alone, while the widest
+       step is at ff_cold and -20 C.
+     - low
+     - Not fixed. The offset_pairs samples of `make yield` at ff_cold and
+       -20 C have two steps of 30 above 1.25 mV (1.254 and 1.258 mV). The
+       neighbour search still lands every one of 1000 seeds within 1 mV
+       there. Listed in signoff/pending.
+     - `make yield` (build/yield/yield.md).

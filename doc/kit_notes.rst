@@ -22,3 +22,15 @@ Gate resistance with rfmode=1
 -----------------------------
 The PSP card adds rgo = 40 ohm once per instance, divided only by m or by
 parallel instances. The input pair is therefore 32 separate instances a side.
+
+Operating points on the extracted core
+--------------------------------------
+With the input stage extracted (about 12,200 equations), an op took 1.9 s,
+of which 1.75 s went to the default sparse solver ordering the matrix anew.
+``option klu`` in the deck's .control brings a trim_steps run from about
+200 s to 15 to 55 s with every figure within 0.3%. KLU breaks .noise, so it
+is set in each op-only deck and never in the configuration's [spice]
+options. ``reset`` re-reads the netlist, which costs 1.7 s, drops the KLU
+option and restores the deck's own temperature, so the trim searches change
+the code with ``alter`` and the temperature with ``option temp`` and never
+reset.

@@ -114,7 +114,8 @@ def provenance():
 
 def markdown(corners, sweep, contributors, run):
     lines = ["# quoterm error budget, from the model", "",
-             f"Made by `make budget` ({run['command']}) on {run['date']} at commit {run['commit']}.", ""]
+             f"Made by tools/budget.py under `make datasheet` ({run['command']}) on {run['date']} at commit "
+             f"{run['commit']}.", ""]
 
     typical = corners["tt"]
     worst_noise = max(corners.values(), key=lambda record: record["model"]["nf_db"])
@@ -182,7 +183,7 @@ def plot(sweep, run):
     gain_axis.legend(fontsize=7)
     for axis in (gain_axis, noise_axis):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle(f"quoterm, make budget, {run['commit']}: model lines, transistor dots", fontsize=9)
+    figure.suptitle(f"quoterm, make datasheet, {run['commit']}: model lines, transistor dots", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOT)
     plt.close(figure)
@@ -191,16 +192,20 @@ def plot(sweep, run):
 def main(argv):
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="tables and plot again from the last run's folders")
     options = parser.parse_args(argv)
 
     if not CONTRIBUTORS.exists():
         sys.exit(f"budget: {CONTRIBUTORS} is missing; run make yield first")
     at = "temp=" + ",".join(str(temperature) for temperature in TEMPERATURES)
-    run = {"date": datetime.date.today().isoformat(), "commit": provenance(),
-           "command": f"signoff sim model at the five corners, then again at {at}"}
     try:
-        simulate(options.jobs, OUT / "corners")
-        simulate(options.jobs, OUT / "sweep", at)
+        if options.reuse:
+            run = json.loads((OUT / "budget.json").read_text())["run"]
+        else:
+            run = {"date": datetime.date.today().isoformat(), "commit": provenance(),
+                   "command": f"signoff sim model at the five corners, then again at {at}"}
+            simulate(options.jobs, OUT / "corners")
+            simulate(options.jobs, OUT / "sweep", at)
         corners = records(OUT / "corners", CORNERS, lambda record: record["corner"])
         sweep = records(OUT / "sweep", [(corner, float(t)) for corner in CORNERS for t in TEMPERATURES],
                         lambda record: (record["corner"], record["temperature"]))

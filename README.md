@@ -37,12 +37,14 @@ The other blocks are schematics with estimated wire loads.
 
 ## Results
 
-The figures below come from `signoff sim` runs of the benches in
-`signoff/quoterm.toml` on this tree on 2026-12-23, each at the five corners of
-the specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row
-says otherwise, or over the 30 mismatch samples at tt. The input stage is its
+The figures below come from the `signoff run` that `.ci/run` made on a fresh
+clone of commit dcaef88 on 2026-12-23, each at the five corners of the
+specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says
+otherwise, or over the 30 mismatch samples at tt. The input stage is its
 extracted layout in every run, marked "extracted"; the other blocks are
-schematics. The typical corner is tt, 1.2 V, 27 °C.
+schematics. The typical corner is tt, 1.2 V, 27 °C. The
+[datasheet](doc/datasheet.md) has every row at every corner, the typical
+curves, the model, the error budget and the trim yield.
 
 | Row | Limit | Typical | Range | Status |
 |---|---|---|---|---|
@@ -60,15 +62,16 @@ schematics. The typical corner is tt, 1.2 V, 27 °C.
 | Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.77 | 1.71 to 1.81 | met, extracted |
 | CMFB phase margin | ≥ 45° | 69.4° | 63.3 to 84.9° | met, extracted |
 | Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, extracted |
-| Model noise figure against .noise | ±0.5 dB | | | model not built, pending |
+| Model noise figure against .noise | ±0.5 dB | +0.004 dB | +0.002 to +0.006 dB | met, model against extracted |
 | Noise figure at typical (stretch) | ≤ 5 dB | 4.28 dB | tt only | met, extracted |
 | Output P1dB (stretch) | ≥ −12 dBm | −14.4 dBm | tt only | missed, listed |
 
 The project's own rows, each guarding a case found in review, all hold: the
 CMFB's o1 error (−1.1 to +0.4 mV against ±20 mV); the trim step over all 32
-codes at −20 and 100 °C of every corner (0.946 to 1.219 mV against 0.8 to
+codes at −20 and 100 °C of every corner (0.946 to 1.222 mV against 0.8 to
 1.25 mV, and 0.962 to 1.199 mV over 30 samples); the trim range (at least
-+15.44 / −14.44 mV); the bias reference's loop gain (0.20 to 0.27 against 0.5)
++15.44 / −14.44 mV); the model's own Sdd21 at 100 MHz (15.66 to 16.99 dB
+against 12 dB); the bias reference's loop gain (0.20 to 0.27 against 0.5)
 and its closed-loop peaking (none); the start-up supply current against the
 operating point's and the design value (ratio 1.000), and the reference's
 state from a .nodeset against the state from zero (within 0.05 mV); the
@@ -86,6 +89,22 @@ function, Sdd11 and o1-error rows still hold from 300 mV below that level
 (ss corners; 400 mV at tt and ff_cold) to at least 400 mV above it, where the
 sweep stops: a source common mode of 0.60 to 1.21 V is accepted at every
 corner.
+
+The Python model (`quoterm/model.py`) takes its parameters from block
+simulations at the same corner and meets the transistors' noise figure at
+500 MHz within 0.006 dB at every corner, with Rin, A1, Sdd21 and the trim step
+within 0.1%. Its bandwidth reads 5 to 6% high, because one pole stands for
+two after o1. Over 1000 seeds a corner, drawn from the offset shares of 30
+samples (`make yield`), every seed trims to within ±1 mV at 27 °C and stays
+within ±2 mV at −20 and 100 °C with the code held.
+
+`signoff run --release` was run once on each configuration, on the same clone
+of dcaef88 after CI. The last lines were `SIGNOFF PASS quoterm: 3 passed; not
+applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS
+quoterm_input_stage: 6 passed; not applicable: lef, rebuilt, goals`. The
+pending list still holds the P1dB stretch row, two trim steps above 1.25 mV
+outside the rows' corners and samples (a crossing, and two mismatch samples at
+ff_cold and −20 °C), and the offset bench's tool row.
 
 The crossings that are not corners (`make crossings`) are recorded in
 `doc/crossings.rst`. What is not met or not built yet is listed, with its
@@ -105,12 +124,15 @@ make test       # Python environment in build/venv, then the measurement tests
 make layout     # build/gds/quoterm_input_stage.gds from the kit's PCells (klayout)
 make signoff    # signoff run on every configuration in signoff/ (draws the layout first)
 make crossings  # conditions that are not corners, outside CI (doc/crossings.rst)
+make yield      # offset shares over 30 samples a corner, then the 1000-seed trim yield (build/yield)
+make datasheet  # the datasheet's curves, Touchstone files and the model's error budget (build/datasheet, build/budget)
+make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does both on a fresh machine, as CI does. The Python code needs
-only numpy (and pytest for the tests). scikit-rf was considered for the
-S-parameters, but it has no Edwards–Sinsky µ, so the two-port equations are
-written out in numpy.
+`bash .ci/run` does the first three on a fresh machine, as CI does. The
+Python code needs numpy, matplotlib for the plots and scikit-rf for the
+Touchstone files, with pytest for the tests. scikit-rf has no Edwards–Sinsky
+µ, so the sign-off benches write their two-port equations out in numpy.
 
 ## Layout of the repository
 
@@ -119,8 +141,8 @@ written out in numpy.
 | `spice/` | One subcircuit a block, and the top level `quoterm.spice` (wiring only) |
 | `layout/` | The klayout.db script that draws the input stage, and the script for its picture |
 | `benches/` | ngspice decks run by the sign-off configurations |
-| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window |
-| `tools/` | The crossings runner |
+| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window, the offset shares and the trim yield; the model (`model.py`) and its bench |
+| `tools/` | The crossings runner, and the scripts that make the datasheet's curves, error budget and table of rows |
 | `tests/` | pytest tests of the measurement code (decks they run are in `tests/cases/`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (the whole block, and the drawn input stage alone), the locked limits, the pending list, and the crossings configuration |
-| `doc/` | Design review, crossings, design-failure notes, notes on the kit, and the layout picture |
+| `doc/` | The datasheet and its plots, design review, crossings, design-failure notes, notes on the kit, and the layout picture |
