@@ -5,12 +5,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from quoterm import model, rf
+from quoterm import model, rf, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LOW = 1e6
@@ -239,14 +238,8 @@ class BenchError(Exception):
 
 def run(folder, name, text, wanted):
     """Run one deck and return the printed values it must hold, each exactly once."""
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log = folder / f"{name}.log"
-    log.write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted|transient op started", output):
-        raise BenchError(f"ngspice failed, see {log}")
-    return printed(output, wanted, log)
+    output = spice.run_deck(folder, name, text, failed=["transient op started"])
+    return printed(output, wanted, folder / f"{name}.log")
 
 
 def printed(output, wanted, source="the output"):
@@ -460,7 +453,7 @@ def main():
     try:
         stage, load, gm2, step_current, transistors = extract(folder, header, netlist, vdd, temperature)
         predicted = model_figures(stage, load, gm2, step_current, temperature)
-    except (BenchError, rf.MeasurementError, OSError) as problem:
+    except (BenchError, spice.SimulationError, rf.MeasurementError, OSError) as problem:
         sys.exit(f"model: {problem}")
     for name, value in list(predicted.items()) + list(transistors.items()):
         if value is None:

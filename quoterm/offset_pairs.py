@@ -3,8 +3,9 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from quoterm import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TEMPERATURES = {"": 27, "_cold": -20, "_hot": 100}
@@ -324,14 +325,11 @@ def main():
     (folder / "offset_blocks.sp").write_text(apart)
     deck = WHOLE.format(header=header, netlist=netlist, root=ROOT, half_step=STEP_VOLTS / 2,
                         steps="\n".join(control_steps("offset_blocks.sp")))
-    (folder / "offset_pairs.sp").write_text(deck)
-
-    done = subprocess.run(["ngspice", "-b", "offset_pairs.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    try:
+        output = spice.run_deck(folder, "offset_pairs", deck, failed=["aborted", "no such vector"])
+    except spice.SimulationError as problem:
+        sys.exit(f"offset_pairs: {problem}")
     log = folder / "offset_pairs.log"
-    log.write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted|aborted|no such vector", output):
-        sys.exit(f"offset_pairs: ngspice failed, see {log}")
     sweeps = len(re.findall(rf"(?m)^No. of Data Rows : {CASES}\s*$", output))
     if sweeps != 2 * len(TEMPERATURES):
         sys.exit(f"offset_pairs: {sweeps} complete sweeps of {CASES} cases, not {2 * len(TEMPERATURES)}, see {log}")

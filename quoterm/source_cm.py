@@ -3,11 +3,10 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import tomllib
 
-from quoterm import rf
+from quoterm import rf, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "quoterm.toml"
@@ -200,13 +199,10 @@ def simulate(folder, name, steps):
     """Run one ngspice session of the bench and return its output."""
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
                         steps="\n".join(steps))
-    (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted", output):
-        raise WindowError(f"ngspice failed, see {folder / name}.log")
-    return output
+    try:
+        return spice.run_deck(folder, name, deck)
+    except spice.SimulationError as problem:
+        raise WindowError(str(problem))
 
 
 def read_sweep(folder, output):

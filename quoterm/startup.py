@@ -3,8 +3,9 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from quoterm import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -187,14 +188,10 @@ def design_supply(process, vdd, temp, res, cap):
 
 def run(folder, name, text):
     """Run one deck, keep its log and return the output; any ngspice error ends the bench."""
-    log = folder / f"{name}.log"
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted|transient op failed", output):
-        sys.exit(f"startup: ngspice failed, see {log}")
-    return output
+    try:
+        return spice.run_deck(folder, name, text, failed=["transient op failed"])
+    except spice.SimulationError as problem:
+        sys.exit(f"startup: {problem}")
 
 
 def solve(folder, name, text, vdd, from_zero=True, needs=None):

@@ -3,8 +3,9 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+from quoterm import spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_TEMPERATURE = 27
@@ -131,12 +132,10 @@ def main():
                         steps="\n".join(search_steps()))
     # The search and the held offsets share one ngspice session, so the sample's
     # mismatch draw stays the same throughout.
-    (folder / "trim_search.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "trim_search.sp"], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / "trim_search.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error|fatal|interrupted", output):
-        sys.exit(f"trim: ngspice failed, see {folder / 'trim_search.log'}")
+    try:
+        output = spice.run_deck(folder, "trim_search", deck)
+    except spice.SimulationError as problem:
+        sys.exit(f"trim: {problem}")
 
     figures = re.findall(r"(?m)^(trim_code|trimmed_mv|held_mv) = (\S+)$", output)
     names = [name for name, _ in figures]
