@@ -6,6 +6,10 @@ vdd vdd 0 {vdd}
 ibias vdd vbn 100u
 xmb vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
+* power-down low at 0.3 vdd, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * common-mode loop
 * An RL1 replica at 4 mA gives the reference, as the CMFB's 80 x RL1 at 50 uA
 * does, so the loop holds 4 mA a side at every resistor corner. The sense is an
@@ -19,7 +23,7 @@ vd sp sn 0
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn o1p o1n vctl vbn vdd 0 quoterm_input_stage
+xdut inp inn o1p o1n vctl vbn pd vdd 0 quoterm_input_stage
 
 .control
 dc vd -1m 1m 2m

@@ -17,13 +17,17 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, centre tap open
 * Source and load are noiseless, so F = 1 + inoise^2/(4k 290 K 100 ohm).
 vs1 s1p s1n dc 0 ac 1
 rs1p s1p inp 50 noisy=0
 rs1n s1n inn 50 noisy=0
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * load: 100 ohm differential, centre tap open, 100 fF a pin
 rlp outp lmid 50 noisy=0

@@ -17,6 +17,10 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, centre tap open
 * A 2 mV differential step at 300 ns gives the DC gain in the same run.
 vsp sp mid pwl(0 0 300n 0 301n 1m)
@@ -25,7 +29,7 @@ rmid mid 0 1g
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * load: 100 ohm differential, centre tap open, 100 fF a pin
 rlp outp lmid 50

@@ -18,13 +18,17 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, shorted, centre tap open
 vsrc sp sn 0
 rmid sn 0 1g
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * load: 100 ohm differential, centre tap open, 100 fF a pin
 rlp outp lmid 50

@@ -17,6 +17,10 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * port 1: floating source, 50 ohm a side, centre tap open
 vs1 s1p s1n dc 0 ac 1
 rs1p s1p a1p 50
@@ -29,7 +33,7 @@ rs2p s2p a2p 50
 rs2n s2n outn 50
 vm2 a2p outp 0
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 clp outp 0 100f
 cln outn 0 100f
 

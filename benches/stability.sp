@@ -20,15 +20,19 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, centre tap open, no signal
 rsp inp mid 50
 rsn inn mid 50
 rmid mid 0 1g
 
 * block, with the vctl wire split into ctl_out (CMFB) and ctl_in (input stage)
-xbias ibias vbn vbc vdd 0 quoterm_bias
-xin inp inn o1p o1n ctl_in vbn vdd_stage1 0 quoterm_input_stage
-xcmfb o1p o1n ctl_out vbn vdd_cmfb 0 quoterm_cmfb
+xbias ibias vbn vbc pd vdd 0 quoterm_bias
+xin inp inn o1p o1n ctl_in vbn pd vdd_stage1 0 quoterm_input_stage
+xcmfb o1p o1n ctl_out vbn pd vdd_cmfb 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
 xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage

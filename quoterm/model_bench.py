@@ -33,6 +33,10 @@ rt3 t3 trim3 1k
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
+
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
 """
 
 LOAD = """* load: 100 ohm differential, centre tap open, 100 fF a pin
@@ -53,7 +57,7 @@ vs1 s1p s1n dc 0 ac 1
 rs1p s1p inp 50 noisy=0
 rs1n s1n inn 50 noisy=0
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 """ + LOAD + """
 .control
@@ -103,11 +107,12 @@ STAGE1_ADMITTANCE = HEAD + """
 vdd vdd 0 {vdd}
 vbn vbn 0 {vbn}
 vctl vctl 0 {vctl}
+vpd pd 0 0
 vgp inp 0 dc {vinp} ac {gate_drive}
 vgn inn 0 dc {vinn} ac {gate_drive} 180
 vop o1n 0 dc {vo1n} ac {drain_drive}
 von o1p 0 dc {vo1p} ac {drain_drive} 180
-xin inp inn o1p o1n vctl vbn vdd 0 quoterm_input_stage
+xin inp inn o1p o1n vctl vbn pd vdd 0 quoterm_input_stage
 
 .control
 set num_threads=1
@@ -132,9 +137,10 @@ STAGE1_NOISE = HEAD + """
 vdd vdd 0 {vdd}
 vbn vbn 0 {vbn}
 vctl vctl 0 {vctl}
+vpd pd 0 0
 vgp inp 0 dc {vinp} ac 0.5
 vgn inn 0 dc {vinn} ac 0.5 180
-xin inp inn o1p o1n vctl vbn vdd 0 quoterm_input_stage
+xin inp inn o1p o1n vctl vbn pd vdd 0 quoterm_input_stage
 
 .control
 set num_threads=1
@@ -156,13 +162,13 @@ echo points $&points >> stage1_noise.txt
 LATER = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias ibias vbn vbc vdd 0 quoterm_bias
+xbias ibias vbn vbc pd vdd 0 quoterm_bias
 vctl vctl 0 {vctl}
 vop o1p 0 dc {vo1p} ac 0.5
 von o1n 0 dc {vo1n} ac 0.5 180
 
 """ + TRIM_CODE_16 + """
-xcmfb o1p o1n vctl vbn vdd 0 quoterm_cmfb
+xcmfb o1p o1n vctl vbn pd vdd 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
 xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
@@ -199,7 +205,7 @@ print {tag}_a2_re {tag}_a2_im {tag}_a23_re {tag}_a23_im {tag}_load_re {tag}_load
 TRANSCONDUCTANCE = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
-xbias ibias vbn vbc vdd 0 quoterm_bias
+xbias ibias vbn vbc pd vdd 0 quoterm_bias
 vop o1p 0 dc {vo1p} ac 0.5
 von o1n 0 dc {vo1n} ac 0.5 180
 vo2p o2p 0 {vo2p}

@@ -53,7 +53,7 @@ rmid mid 0 1g
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * load: 100 ohm differential, centre tap open
 rlp outp lmid 50
@@ -77,11 +77,11 @@ APART = """* quoterm offset shares, blocks apart
 .include {header}
 .include {netlist}
 
-.subckt quoterm_apart ibias s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
+.subckt quoterm_apart ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
 + trim0 trim1 trim2 trim3 trim4 i3p i3n outp outn vdd vss
-XBIAS ibias vbn vbc vdd vss quoterm_bias
-XIN s1inp s1inn s1p s1n vctl vbn vdd s1vss quoterm_input_stage
-XCMFB c1p c1n vctl vbn vdd vss quoterm_cmfb
+XBIAS ibias vbn vbc pd vdd vss quoterm_bias
+XIN s1inp s1inn s1p s1n vctl vbn pd vdd s1vss quoterm_input_stage
+XCMFB c1p c1n vctl vbn pd vdd vss quoterm_cmfb
 XGAIN i2p i2n o2p o2n vbn vdd vss quoterm_gain_stage
 XDAC d2p d2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss quoterm_trim_dac
 XOUT i3p i3n outp outn vbn vdd vss quoterm_output_stage
@@ -108,6 +108,10 @@ rt3 t3 trim3 1k
 rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
+
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
 
 * stage 1 with its CMFB: 50 ohm a side from a shorted source
 bsp sp mid v = {half_step} * (abs(v(case) - 1) < 0.5)
@@ -152,7 +156,7 @@ b3n c3 i3n v = {half_step} * (abs(v(case) - 1) < 0.5)
 rlp outp lmid 50
 rln lmid outn 50
 
-xdut ibias s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
+xdut ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
 + trim0 trim1 trim2 trim3 trim4 i3p i3n outp outn vdd 0 quoterm_apart
 .end
 """

@@ -44,6 +44,10 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * port 1: source, 50 ohm a side
 * rmid leaves the centre tap open for the own level, then drops to 1 mohm so vtap drives it.
 vsp sp mid dc 0 ac 0.5 sin(0 5m 100meg)
@@ -54,7 +58,7 @@ rsp sp a1p 50
 vm1 a1p inp 0
 rsn sn inn 50
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * port 2: load, 100 ohm differential, centre tap open, 100 fF a pin
 vs2 s2p s2n dc 0 ac 0

@@ -34,6 +34,10 @@ rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 
+* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
+epd pd_level 0 vdd 0 0.3
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, centre tap open
 vsp sp mid 0
 vsn mid sn 0
@@ -41,7 +45,7 @@ rmid mid 0 1g
 rsp sp inp 50
 rsn sn inn 50
 
-xdut inp inn outp outn ibias trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
 * load: 100 ohm differential, centre tap open
 rlp outp lmid 50

@@ -1,5 +1,5 @@
 * quoterm common-mode feedback amplifier
-.subckt quoterm_cmfb o1p o1n vctl vbn vdd vss
+.subckt quoterm_cmfb o1p o1n vctl vbn pd vdd vss
 
 * sense
 * 10 kohm a side, 20 kohm across o1
@@ -9,7 +9,10 @@ XRSB o1n sense vss rhigh w=1u l=7u
 * reference
 * Eight segments of RL1 at a tenth of its width give 80 x RL1 (6 kohm) with the
 * heads scaled too, so the 0.3 V drop at 50 uA follows RL1 at every corner.
-XRR1 vdd ref1 vss rppd w=1u l=2.615u
+* A header replica at 1/160 of stage 1's carries the string's 50 uA with the
+* header's drop, so the stage keeps its current when the header is in.
+XMRH ref_top pd_on vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
+XRR1 ref_top ref1 vss rppd w=1u l=2.615u
 XRR2 ref1 ref2 vss rppd w=1u l=2.615u
 XRR3 ref2 ref3 vss rppd w=1u l=2.615u
 XRR4 ref3 ref4 vss rppd w=1u l=2.615u
@@ -45,6 +48,16 @@ XMN6 vctl ret vss vss sg13_lv_nmos w=5u l=1u ng=1
 * compensation
 * 0.22 pF beside the 0.37 pF gate of the stage-1 controlled tail
 XCC vctl vss cap_cmim w=12u l=12u
+
+* power-down
+* vctl is pulled to vss, so the controlled stage-1 tail cannot keep the last
+* command that XCC holds. The long first inverter keeps its crowbar current
+* small with pd at 0.3 or 0.7 vdd.
+XPDN pd_n pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XPBN pd_on pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMOFF vctl pd_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire loads
 XCW1 sense vss cparasitic c=10f

@@ -1,5 +1,5 @@
 * quoterm input stage: shunt-feedback matched differential pair
-.subckt quoterm_input_stage inp inn o1p o1n vctl vbn vdd vss
+.subckt quoterm_input_stage inp inn o1p o1n vctl vbn pd vdd vss
 
 * input pair
 * 32 instances of 20 um a side: 640 um at 4 mA sits near gm/Id 14.5 (58 mS).
@@ -72,8 +72,17 @@ XM1B32 o1p inn tail vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1
 
 * loads
 * 75 ohm: 4 mA drops 0.3 V, so o1 sits at 0.9 V at typical
-XRL1A vdd o1n vss rppd w=10u l=2.615u
-XRL1B vdd o1p vss rppd w=10u l=2.615u
+XRL1A top o1n vss rppd w=10u l=2.615u
+XRL1B top o1p vss rppd w=10u l=2.615u
+
+* header
+* Opens in power-down, so a DC-coupled source that stays on draws nothing
+* through RL1 and RF. It carries only the common-mode current: 1920 um is
+* about 1.4 ohm at ss, 1.14 V, 100 C, some 13 mV at 9.5 mA.
+XMH1 top header_off vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48
+XMH2 top header_off vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48
+XMH3 top header_off vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48
+XMH4 top header_off vdd vdd sg13_lv_pmos w=480u l=0.13u ng=48
 
 * feedback
 * 270 ohm: with RL1 and the pair's own 230 ohm drain resistance, Rin is about
@@ -86,4 +95,12 @@ XRFB o1p inn vss rppd w=4u l=3.885u
 XMTF tail vbn vss vss sg13_lv_nmos w=600u l=0.5u ng=120
 * controlled part: 2 mA at vctl near 0.5 V, 20 uA/um keeps its gain to the CMFB high
 XMTC tail vctl vss vss sg13_lv_nmos w=100u l=0.5u ng=20
+
+* power-down buffer
+* The long first inverter keeps its crowbar current small with pd at 0.3 or
+* 0.7 vdd. The second drives the header's 2.5 pF gate in a few ns.
+XPDN pd_n pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XHDN header_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XHDP header_off pd_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 .ends quoterm_input_stage
