@@ -55,13 +55,13 @@ XCB b vdd cap_cmim w=20u l=20u ; holds the mirror gates against supply steps
 * The loop, vbn and vbc go to vss and the mirrors' gate to vdd. The pin's
 * 100 uA then flows in the vbc clamp, with ibias near 70 mV. The long first
 * inverter keeps its crowbar current small with pd at 0.3 or 0.7 vdd.
-XPDN pd_n pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-XPDP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XPDN pd_n pd vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XPBN pd_on pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFFA a pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XOFFN vbn pd_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-XOFFC vbc pd_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 40 ohm, beside XRI's 660
+XOFFC vbc pd_on vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; about 15 ohm, beside XRI's 660
 XOFFB b pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wire loads

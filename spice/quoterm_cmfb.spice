@@ -53,8 +53,8 @@ XCC vctl vss cap_cmim w=12u l=12u
 * vctl is pulled to vss, so the controlled stage-1 tail cannot keep the last
 * command that XCC holds. The long first inverter keeps its crowbar current
 * small with pd at 0.3 or 0.7 vdd.
-XPDN pd_n pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-XPDP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XPDN pd_n pd vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XPBN pd_on pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMOFF vctl pd_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1

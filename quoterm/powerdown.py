@@ -1,0 +1,298 @@
+"""Power-down current and wake-up, each read from a transient that starts powered."""
+
+import os
+import pathlib
+import sys
+
+from quoterm import spice, startup
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Bias nodes judged on waking, against the op with pd low
+NODES = startup.NODES + ["xdut.vbc", "xdut.xdac.unit", "xdut.xdac.pgate"]
+TOLERANCE = 5e-3
+CURRENT_TOLERANCE = 0.01
+
+# pd levels: the pin's highest low and lowest high, as shares of the supply
+PD_LOW = 0.3
+PD_HIGH = 0.7
+EDGE = 1e-9
+
+# A powered start, then power-down long enough for the supply current to
+# settle, then a wake-up window twice the row's limit
+ENTER = 0.2e-6
+HOLD = 2.5e-6
+WAKE_SPAN = 2e-6
+CURRENT_SPAN = 0.5e-6
+
+# The DC-coupled source's centre tap at the two ends of the window that the
+# datasheet quotes, in volts
+TAP_LEVELS = {"tap_low": 0.55, "tap_high": 1.14}
+
+CIRCUIT = """* quoterm power-down, {title}
+.include {header}
+.include {netlist}
+.include {root}/spice/quoterm.spice
+
+{supply}
+* the block's own supply pin, apart from the bias source
+vpin_supply vdd vdd_block 0
+
+* trim code 16, through 1 kohm; the high bit follows the supply
+rt4 vdd trim4 1k
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+rt3 t3 trim3 1k
+rt2 t2 trim2 1k
+rt1 t1 trim1 1k
+rt0 t0 trim0 1k
+
+* pd at {low} vdd low and {high} vdd high, following the supply, through 1 kohm
+vpd_state pd_state 0 pwl({pd_wave})
+bpd pd_level 0 v = v(vdd) * ({low} + {swing} * v(pd_state))
+rpd pd_level pd 1k
+
+* source: 50 ohm a side, shorted
+vsrc sp sn 0
+rsp sp inp 50
+rsn sn inn 50
+{tap}
+
+xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd_block 0 quoterm
+
+* load: 100 ohm differential, centre tap open, 100 fF a pin
+rlp outp lmid 50
+rln lmid outn 50
+clp outp 0 100f
+cln outn 0 100f
+{nodeset}
+.control
+set num_threads=1
+save {saved}
+tran 2n {stop} 0 2n {uic}
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.txt {saved}
+let points = length(time)
+echo points $&points >> {name}.txt
+.endc
+.end
+"""
+
+DC_SUPPLY = """* supply and bias at their final values
+vdd vdd 0 {vdd}
+ibias vdd ibias 100u"""
+
+RAMP_SUPPLY = """* supply and bias ramp together from zero in 1 us
+vdd vdd 0 pwl(0 0 1u {vdd})
+ibias vdd ibias pwl(0 0 1u 100u)"""
+
+OPEN_TAP = "rtap sn 0 1g"
+
+
+class PowerDownError(Exception):
+    pass
+
+
+def pd_wave(*edges):
+    """PWL points of pd's state (0 low, 1 high) from its level at zero and the times it toggles."""
+    level, points = edges[0], [f"0 {edges[0]}"]
+    for time in edges[1:]:
+        points.append(f"{time:g} {level}")
+        level = 1 - level
+        points.append(f"{time + EDGE:g} {level}")
+    return " ".join(points)
+
+
+def deck(name, title, header, netlist, wave, stop, tap=None, ramp=False, low=PD_LOW):
+    """One transient: from the powered op (with the reference's nodeset), or from zero on a ramp."""
+    saved = " ".join([f"v({node})" for node in NODES] + ["v(pd)", "v(ibias)", "i(vpin_supply)"]
+                     + (["i(vtap)"] if tap is not None else []))
+    return CIRCUIT.format(
+        title=title, header=header, netlist=netlist, root=ROOT, name=name, stop=f"{stop:g}", saved=saved,
+        supply=RAMP_SUPPLY if ramp else DC_SUPPLY, low=low, high=PD_HIGH, swing=round(PD_HIGH - low, 6),
+        pd_wave=wave, tap=OPEN_TAP if tap is None else f"vtap sn 0 {tap}",
+        nodeset="" if ramp else startup.nodeset_lines(), uic="uic" if ramp else "")
+
+
+def read_run(path):
+    """Columns of one transient's wrdata file, which must end with its 'points N' line."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as problem:
+        raise PowerDownError(f"{path}: {problem}")
+    lines = [line for line in lines if line.strip()]
+    if not lines or not lines[-1].startswith("points "):
+        raise PowerDownError(f"{path}: no closing 'points N' line, so the run is cut off")
+    try:
+        waves = startup.read_waves("\n".join(lines[:-1]))
+    except ValueError as problem:
+        raise PowerDownError(f"{path}: {problem}")
+    if lines[-1].split()[1:] != [str(len(waves["time"]))]:
+        raise PowerDownError(f"{path}: holds {len(waves['time'])} rows, but the deck wrote '{lines[-1]}'")
+    return waves
+
+
+def index_at(times, time):
+    """First index at or after time, to within a picosecond of the run's own rounding."""
+    for index, now in enumerate(times):
+        if now >= time - 1e-12:
+            return index
+    raise PowerDownError(f"the run ends at {times[-1]:g} s, before {time:g} s")
+
+
+def mean(times, values, start, stop):
+    """Trapezoidal mean of values between start and stop, both inside the run."""
+    first, last = index_at(times, start), index_at(times, stop)
+    if last - first < 2:
+        raise PowerDownError(f"fewer than two points between {start:g} and {stop:g} s")
+    return startup.average(times[first:last + 1], values[first:last + 1], times[first])
+
+
+def block_current(waves):
+    """Current into the block's vdd pin, in A, positive into the block."""
+    return list(waves["i(vpin_supply)"])
+
+
+def source_current(waves):
+    """Current that the source's centre tap drives into the input pins, in A."""
+    if "i(vtap)" not in waves:
+        return [0.0] * len(waves["time"])
+    return [-value for value in waves["i(vtap)"]]
+
+
+def powered_down(waves, start, stop):
+    """Figures of the settled power-down span: block current, source current, pin level and outputs."""
+    times = waves["time"]
+    supply = mean(times, block_current(waves), start, stop)
+    source = mean(times, source_current(waves), start, stop)
+    last = index_at(times, stop)
+    return {"supply_ua": 1e6 * supply, "source_ua": 1e6 * source,
+            "current_ua": 1e6 * (abs(supply) + abs(source)),
+            "pin_mv": 1000 * waves["v(ibias)"][last],
+            "out_p": waves["v(outp)"][last], "out_n": waves["v(outn)"][last]}
+
+
+def wake_time(waves, release, targets, supply_target):
+    """Time from pd falling until every node is within TOLERANCE of its target and the supply within 1%.
+
+    None when a node or the supply still lies outside at the end of the run.
+    """
+    times = waves["time"]
+    first = index_at(times, release)
+    span = times[first:]
+    supply = block_current(waves)[first:]
+    # The supply's relative error is scaled onto the nodes' voltage band, so one settling search serves both.
+    scale = TOLERANCE / CURRENT_TOLERANCE
+    scaled = [scale * value / supply_target for value in supply]
+    settle = startup.settle_time(span, [waves[f"v({node})"][first:] for node in NODES] + [scaled],
+                                 [targets[node] for node in NODES] + [scale], TOLERANCE)
+    if settle is None:
+        return None
+    return max(0.0, settle - release)
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    try:
+        output = spice.run_deck(folder, name, text, failed=["transient op failed", "transient op started"])
+    except spice.SimulationError as problem:
+        raise PowerDownError(str(problem))
+    return read_run(folder / f"{name}.txt")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    design = startup.design_supply(os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                   os.environ.get("SIGNOFF_RES") or "typ", os.environ.get("SIGNOFF_CAP") or "typ")
+    release = ENTER + HOLD
+    stop = release + WAKE_SPAN
+    try:
+        # Powered op, power-down, wake-up; source floating
+        runs = {"floating": simulate(folder, "pd_floating",
+                                     deck("pd_floating", "from the powered op, source floating", header, netlist,
+                                          pd_wave(0, ENTER, release), stop))}
+
+        # The powered op with pd at vss, against the benches' 0.3 vdd
+        runs["pd_vss"] = simulate(folder, "pd_vss", deck("pd_vss", "pd at vss", header, netlist, pd_wave(0), 20e-9,
+                                                          low=0))
+
+        # Power-down alone with the centre tap driven to each end of the window
+        for name, level in TAP_LEVELS.items():
+            runs[name] = simulate(folder, f"pd_{name}",
+                                  deck(f"pd_{name}", f"centre tap at {level} V", header, netlist,
+                                       pd_wave(0, ENTER), release, tap=level))
+
+        # Entering during the start-up ramp, then waking once the supply is up
+        ramp_enter, ramp_release = 0.5e-6, 1e-6 + HOLD
+        runs["ramp_enter"] = simulate(folder, "pd_ramp_enter",
+                                      deck("pd_ramp_enter", "entered during the ramp", header, netlist,
+                                           pd_wave(0, ramp_enter, ramp_release), ramp_release + WAKE_SPAN,
+                                           ramp=True))
+
+        # Held down from zero and released during the ramp
+        ramp_leave = 0.5e-6
+        runs["ramp_leave"] = simulate(folder, "pd_ramp_leave",
+                                      deck("pd_ramp_leave", "released during the ramp", header, netlist,
+                                           pd_wave(1, ramp_leave), 1e-6 + WAKE_SPAN + 2e-6, ramp=True))
+    except PowerDownError as problem:
+        sys.exit(f"powerdown: {problem}")
+
+    # The powered operating point: the first point of the floating run
+    powered = runs["floating"]
+    targets = {node: powered[f"v({node})"][0] for node in NODES}
+    supply_on = block_current(powered)[0]
+    if design is not None and not 0.9 < 1000 * supply_on / design < 1.1:
+        sys.exit(f"powerdown: the powered op draws {1000 * supply_on:.3f} mA against the design "
+                 f"{design:.2f} mA, so it is not the intended state")
+
+    try:
+        down = {name: powered_down(runs[name], release - CURRENT_SPAN, release)
+                for name in ("floating", *TAP_LEVELS)}
+        down["ramp_enter"] = powered_down(runs["ramp_enter"], ramp_release - CURRENT_SPAN, ramp_release)
+        wakes = {"floating": wake_time(runs["floating"], release, targets, supply_on),
+                 "ramp_enter": wake_time(runs["ramp_enter"], ramp_release, targets, supply_on)}
+        leave = startup.settle_time(runs["ramp_leave"]["time"],
+                                    [runs["ramp_leave"][f"v({node})"] for node in NODES],
+                                    [targets[node] for node in NODES], TOLERANCE)
+    except PowerDownError as problem:
+        sys.exit(f"powerdown: {problem}")
+
+    for name, figures in down.items():
+        print(f"powerdown: {name}: block {figures['supply_ua']:.4f} uA, source {figures['source_ua']:.4f} uA, "
+              f"ibias pin {figures['pin_mv']:.1f} mV, outputs {figures['out_p']:.4f} / {figures['out_n']:.4f} V",
+              file=sys.stderr)
+
+    # A run that never settles reports its own length, a lower bound that fails the row
+    for name, wake in wakes.items():
+        if wake is None:
+            print(f"powerdown: {name}: never woke within {WAKE_SPAN * 1e6:g} us", file=sys.stderr)
+            wakes[name] = WAKE_SPAN
+    if leave is None:
+        print("powerdown: ramp_leave: never settled", file=sys.stderr)
+        leave = runs["ramp_leave"]["time"][-1]
+
+    at_vss = runs["pd_vss"]
+    low_shift = max(abs(at_vss[f"v({node})"][0] - targets[node]) for node in NODES)
+    low_supply = block_current(at_vss)[0] / supply_on - 1
+
+    outputs = [(figures["out_p"], figures["out_n"]) for figures in down.values()]
+    print(f"supply_on_ma = {1000 * supply_on:.4f}")
+    print(f"pd_low_shift_mv = {1000 * low_shift:.4f}")
+    print(f"pd_low_supply_pct = {100 * low_supply:.4f}")
+    print(f"pd_current_ua = {max(figures['current_ua'] for figures in down.values()):.4f}")
+    print(f"pd_supply_ua = {max(figures['supply_ua'] for figures in down.values()):.4f}")
+    print(f"pd_source_ua = {max(abs(figures['source_ua']) for figures in down.values()):.4f}")
+    print(f"pd_pin_mv = {max(figures['pin_mv'] for figures in down.values()):.2f}")
+    print(f"pd_output_low_mv = {1000 * max(vdd - min(pair) for pair in outputs):.3f}")
+    print(f"pd_output_diff_mv = {1000 * max(abs(p - n) for p, n in outputs):.4f}")
+    print(f"wake_us = {1e6 * max(wakes.values()):.4f}")
+    print(f"pd_ramp_settle_us = {1e6 * leave:.4f}")
+
+
+if __name__ == "__main__":
+    main()
