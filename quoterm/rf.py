@@ -213,6 +213,20 @@ def bandwidth(frequency, gain_db, reference=100e6):
     return None
 
 
+def group_delay(frequency, values):
+    """Group delay -d(phase)/d(omega) in seconds at every sweep point, from the unwrapped phase."""
+    phase = np.unwrap(np.angle(values))
+    return -np.gradient(phase, 2 * math.pi * frequency)
+
+
+def group_delay_variation(frequency, values, low=10e6, high=1e9):
+    """Largest less smallest group delay from low to high, in seconds, at the band's edges and the points inside."""
+    if ((frequency > low) & (frequency < high)).sum() < 2:
+        raise MeasurementError(f"fewer than two sweep points between {low:.4g} and {high:.4g} Hz")
+    delay = over_band(frequency, group_delay(frequency, values), low, high)
+    return float(delay.max() - delay.min())
+
+
 def sparam_figures(frequency, s):
     """Figures of the differential two-port; bw_ghz is None if S21 never falls 3 dB."""
     s11_db, s21_db, s22_db = db(s[:, 0, 0]), db(s[:, 1, 0]), db(s[:, 1, 1])
@@ -225,6 +239,8 @@ def sparam_figures(frequency, s):
         "s11_db": float(over_band(frequency, s11_db, 10e6, 700e6).max()),
         "s22_db": float(over_band(frequency, s22_db, 10e6, 700e6).max()),
         "mu_min": float(over_band(frequency, mu(s), 10e6, 20e9).min()),
+        "gd_ps": 1e12 * at_frequency(frequency, group_delay(frequency, s[:, 1, 0]), 100e6),
+        "gd_variation_ps": 1e12 * group_delay_variation(frequency, s[:, 1, 0]),
     }
 
 

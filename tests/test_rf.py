@@ -186,6 +186,39 @@ def test_peaking_of_second_order():
     assert figures["peaking_db"] == pytest.approx(20 * math.log10(peak / abs(response(100e6))), abs=1e-3)
 
 
+def bench_sweep():
+    """20 points a decade from 10 MHz, past 20 GHz as the sparam bench's sweep ends."""
+    return 10e6 * 10 ** (np.arange(68) / 20)
+
+
+def test_group_delay_of_a_line_across_many_turns():
+    frequency = bench_sweep()
+    delay = 250e-12
+    line = np.exp(-2j * math.pi * frequency * delay)
+    assert rf.group_delay(frequency[frequency <= 1e9], line[frequency <= 1e9]) == pytest.approx(delay, rel=1e-3)
+    assert rf.group_delay_variation(frequency, line) == pytest.approx(0, abs=1e-15)
+
+
+def test_group_delay_variation_of_one_pole():
+    frequency = bench_sweep()
+    pole = 2e9
+    response = 4 / (1 + 1j * frequency / pole)
+    ones = np.ones_like(frequency)
+    figures = rf.sparam_figures(frequency, two_port(0.1 * ones, 0.01 * ones, response, 0.1 * ones))
+
+    # delay 1/(2 pi fp) / (1 + (f/fp)^2): 79.58 ps at 10 MHz, 63.66 ps at 1 GHz
+    tau = 1 / (2 * math.pi * pole)
+    expected = tau / (1 + (10e6 / pole) ** 2) - tau / (1 + (1e9 / pole) ** 2)
+    assert figures["gd_variation_ps"] == pytest.approx(1e12 * expected, rel=0.01)
+    assert figures["gd_ps"] == pytest.approx(1e12 * tau / (1 + (100e6 / pole) ** 2), rel=0.01)
+
+
+def test_group_delay_band_outside_the_sweep_fails():
+    frequency = np.logspace(8, 9, 21)
+    with pytest.raises(rf.MeasurementError):
+        rf.group_delay_variation(frequency, np.ones_like(frequency, dtype=complex))
+
+
 def test_noise_figure_of_a_known_density():
     frequency = np.logspace(8, 9, 11)
     inoise = np.full_like(frequency, math.sqrt(4 * 1.380649e-23 * 290 * 100))

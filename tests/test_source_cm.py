@@ -99,8 +99,42 @@ def test_limits_come_from_the_spec_rows():
     assert all(math.isfinite(bound) for bound in limits["o1_error_mv"])
 
 
-def test_sweep_is_symmetric_about_own_level():
-    offsets = source_cm.OFFSETS_MV
+def test_sweep_reaches_the_tap_ceiling_and_the_floor():
+    offsets = source_cm.sweep_offsets(0.883)
     assert offsets[0] == 0
-    assert len(set(offsets)) == len(offsets) == 2 * source_cm.STEPS + 1
-    assert sorted(offsets) == [-offset for offset in sorted(offsets, reverse=True)]
+    assert len(set(offsets)) == len(offsets)
+    assert max(offsets) == 257 and 0.883 + max(offsets) / 1000 >= source_cm.TAP_CEILING
+    assert min(offsets) == -source_cm.STEP_MV * source_cm.STEPS_BELOW
+    assert sorted(o for o in offsets if 0 < o < 257) == list(range(50, 251, 50))
+
+
+def test_sweep_above_ceiling_has_no_upper_points():
+    assert max(source_cm.sweep_offsets(1.2)) == 0
+
+
+def test_end_check_fails_an_unmeasured_figure():
+    limits = {"bw_ghz": (1.0, math.inf), "cmfb_pm_deg": (45, math.inf), "nf_db": (-math.inf, 6.5)}
+    assert source_cm.end_failures({"bw_ghz": math.inf, "cmfb_pm_deg": 60.0, "nf_db": 4.0}, limits) == []
+    assert source_cm.end_failures({"bw_ghz": 0.9, "cmfb_pm_deg": math.nan, "nf_db": 6.6}, limits) == \
+        ["bw_ghz", "cmfb_pm_deg", "nf_db"]
+
+
+def test_end_limits_cover_every_rf_row():
+    limits = source_cm.spec_limits(rows=source_cm.END_ROWS)
+    assert set(limits) == {"s21_db", "bw_ghz", "peaking_db", "s11_db", "mu_min", "nf_db", "cmfb_pm_deg", "o1_error_mv"}
+
+
+def test_report_takes_the_checked_ends(capsys):
+    log = io.StringIO()
+    source_cm.report(0.9, table(range(-50, 51, 25)), LIMITS, log, {"low": -25, "high": 50})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["cm_below_mv"] == "25" and printed["cm_above_mv"] == "50"
+
+
+def test_stability_deck_drives_the_tap(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    text = source_cm.stability_deck(0.6)
+    assert "vtap mid 0 dc 0.60000\n" in text and "rmid mid 0 1g" not in text
+    assert text.splitlines()[1:3] == [".include h.spice", ".include n.spice"]
+    assert "print cmfb_pm_deg" in text
