@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -34,14 +35,16 @@ class NextStage:
     """What stage 2 onward shows o1 (g2, c2 a side) and how it gains and adds noise.
 
     a2 is the differential gain from o1 to o2 and a23 from o1 to the pins, at
-    low frequency, fo2 the single pole that fits a23's fall at 1 GHz, and vn2
-    the differential noise density referred to o1 at 500 MHz (V/sqrt(Hz)).
+    low frequency. fo2 is the pole that fits a2's fall at 1 GHz (the o2 node)
+    and fout the pole that fits the output stage's own fall there, a23/a2. vn2
+    is the differential noise density referred to o1 at 500 MHz (V/sqrt(Hz)).
     """
     g2: float
     c2: float
     a2: float
     a23: float
     fo2: float
+    fout: float
     vn2: float
 
 
@@ -129,8 +132,8 @@ def decibels(factor):
 # Gain and bandwidth
 
 def later_gain(load, frequency):
-    """o1 to the pins: a23 over the o2 pole."""
-    return load.a23 / (1 + 1j * frequency / load.fo2)
+    """o1 to the pins: a23 over the o2 pole and the output pole."""
+    return load.a23 / ((1 + 1j * frequency / load.fo2) * (1 + 1j * frequency / load.fout))
 
 
 def sdd21(stage, load, frequency):
@@ -138,25 +141,21 @@ def sdd21(stage, load, frequency):
     return 2 * source_to_o1(stage, load, frequency) * later_gain(load, frequency)
 
 
-def bandwidth(stage, load, reference=100e6, stop=20e9, points_per_decade=200):
-    """First frequency above reference where |Sdd21| is 3 dB below its value there, or None."""
-    count = int(round(math.log10(stop / reference) * points_per_decade)) + 1
-    frequencies = np.logspace(math.log10(reference), math.log10(stop), count)
-    gains = np.array([20 * math.log10(abs(sdd21(stage, load, f))) for f in frequencies])
-    below = np.nonzero(gains <= gains[0] - 3)[0]
-    if not len(below):
-        return None
+def bandwidth(stage, load, reference=100e6, stop=20e9, points_per_decade=20):
+    """First frequency above reference where |Sdd21| is 3 dB below its value there, or None.
 
-    # bisection in log frequency between the last point above and the first below
-    target = gains[0] - 3
-    low, high = math.log10(frequencies[below[0] - 1]), math.log10(frequencies[below[0]])
-    for _ in range(50):
-        middle = (low + high) / 2
-        if 20 * math.log10(abs(sdd21(stage, load, 10 ** middle))) > target:
-            low = middle
-        else:
-            high = middle
-    return 10 ** ((low + high) / 2)
+    A coarse scan brackets the first crossing, which brentq then solves in log frequency.
+    """
+    def excess(log_frequency):
+        return 20 * math.log10(abs(sdd21(stage, load, 10 ** log_frequency))) - target
+
+    target = 20 * math.log10(abs(sdd21(stage, load, reference))) - 3
+    count = int(round(math.log10(stop / reference) * points_per_decade)) + 1
+    scan = np.linspace(math.log10(reference), math.log10(stop), count)
+    for low, high in zip(scan[:-1], scan[1:]):
+        if excess(high) <= 0:
+            return 10 ** brentq(excess, low, high, xtol=1e-9)
+    return None
 
 
 def gain_budget(stage, load):

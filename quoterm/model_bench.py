@@ -308,6 +308,13 @@ def output_noise(path):
     return math.sqrt(rf.at_frequency(frequency, density ** 2, NOISE))
 
 
+def pole(name, fall):
+    """The single pole that gives this fall in gain from 1 MHz to 1 GHz."""
+    if not fall > 1:
+        raise BenchError(f"{name} does not fall from 1 MHz to 1 GHz, so it has no pole to fit")
+    return POLE / math.sqrt(fall ** 2 - 1)
+
+
 def positive(name, value, origin):
     if not value > 0:
         raise BenchError(f"{name} = {value:.4g} from {origin} is not positive, so it cannot be a model parameter")
@@ -356,18 +363,16 @@ def extract(folder, header, netlist, vdd, temperature):
     wanted = [f"{tag}_{part}_{axis}" for tag in labels for part in ("a2", "a23", "load") for axis in ("re", "im")]
     later = run(folder, "later", LATER.format(**settings, title="stage 2 onward", sweeps=sweeps),
                 wanted)
-    a2 = abs(complex(later["low_a2_re"], later["low_a2_im"]))
+    a2 = {tag: complex(later[f"{tag}_a2_re"], later[f"{tag}_a2_im"]) for tag in labels}
     a23 = {tag: complex(later[f"{tag}_a23_re"], later[f"{tag}_a23_im"]) for tag in labels}
-    fall = abs(a23["low"]) / abs(a23["pole"])
-    if not fall > 1:
-        raise BenchError("stage 2 onward does not fall from 1 MHz to 1 GHz, so it has no o2 pole to fit")
     origin = "stage 2 onward driven at o1"
     load = model.NextStage(
         g2=positive("g2", later["low_load_re"], origin),
         c2=positive("c2", later["noise_load_im"] / omega, origin),
-        a2=positive("a2", a2, origin),
+        a2=positive("a2", abs(a2["low"]), origin),
         a23=abs(a23["low"]),
-        fo2=POLE / math.sqrt(fall ** 2 - 1),
+        fo2=pole("the o2 node", abs(a2["low"]) / abs(a2["pole"])),
+        fout=pole("the output stage", abs(a23["low"] / a2["low"]) / abs(a23["pole"] / a2["pole"])),
         vn2=output_noise(folder / "later_noise.txt") / abs(a23["noise"]),
     )
     stage = model.Stage1(gm1=gm1, gds1=gds1, rf=rf_ohm, rl1=rl1, rn=rn, cg=cg, cf=cf, co=co)
@@ -396,7 +401,8 @@ ORIGINS = {
     "c2": "later: Im of the o1 load over w at 500 MHz",
     "a2": "later: o2 over o1 at 1 MHz",
     "a23": "later: the pins over o1 at 1 MHz",
-    "fo2": "later: the single pole that fits the pins over o1 at 1 GHz",
+    "fo2": "later: the single pole that fits o2 over o1 at 1 GHz",
+    "fout": "later: the single pole that fits the pins over o2 at 1 GHz",
     "vn2": "later: output noise at 500 MHz over the gain from o1",
     "gm2": "transconductance: o2 current over o1 at 1 MHz, o2 held",
     "step_current": "transconductance: o2 current from code 16 to 17, o2 held",
@@ -479,6 +485,7 @@ def main():
     print(f"a2 = {load.a2:.5g}")
     print(f"a23 = {load.a23:.5g}")
     print(f"fo2_ghz = {load.fo2 / 1e9:.5g}")
+    print(f"fout_ghz = {load.fout / 1e9:.5g}")
     print(f"vn2_nv = {1e9 * load.vn2:.5g}")
     print(f"gm2_ms = {1000 * gm2:.5g}")
 
@@ -488,6 +495,7 @@ def main():
         print(f"{name} = {transistors[name]:.5g}")
     print(f"nf_expression_db = {predicted['nf_expression_db']:.5g}")
     print(f"nf_error_db = {predicted['nf_db'] - transistors['nf_db']:.4f}")
+    print(f"bw_error_pct = {100 * (predicted['bw_ghz'] / transistors['bw_ghz'] - 1):.3f}")
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ def hand_stage(**changes):
 
 
 def quiet_load(**changes):
-    values = dict(g2=0.0, c2=0.0, a2=1.0, a23=1.0, fo2=1e15, vn2=0.0)
+    values = dict(g2=0.0, c2=0.0, a2=1.0, a23=1.0, fo2=1e15, fout=1e15, vn2=0.0)
     values.update(changes)
     return model.NextStage(**values)
 
@@ -99,6 +99,24 @@ def test_bandwidth_of_one_pole():
     # Stage 1 flat, one pole at 1 GHz: 1 + (f/fo)^2 = 10^0.3 (1 + 0.1^2) at 3 dB under 100 MHz.
     bandwidth = model.bandwidth(hand_stage(), quiet_load(fo2=1e9))
     assert bandwidth == pytest.approx(1e9 * math.sqrt(10 ** 0.3 * 1.01 - 1), rel=1e-6)
+
+
+def test_bandwidth_of_two_equal_poles():
+    # (1 + (f/fo)^2)^2 = 10^0.3 (1 + 0.1^2)^2 at 3 dB under 100 MHz
+    bandwidth = model.bandwidth(hand_stage(), quiet_load(fo2=1e9, fout=1e9))
+    assert bandwidth == pytest.approx(1e9 * math.sqrt(math.sqrt(10 ** 0.3) * 1.01 - 1), rel=1e-6)
+
+
+def test_bandwidth_takes_both_poles_in_either_order():
+    first = model.bandwidth(hand_stage(), quiet_load(fo2=1e9, fout=3e9))
+    second = model.bandwidth(hand_stage(), quiet_load(fo2=3e9, fout=1e9))
+    alone = model.bandwidth(hand_stage(), quiet_load(fo2=1e9))
+    assert first == pytest.approx(second, rel=1e-9)
+    assert first < 0.95 * alone
+
+
+def test_bandwidth_beyond_the_scan_is_none():
+    assert model.bandwidth(hand_stage(), quiet_load()) is None
 
 
 def test_bandwidth_of_gate_pole():
