@@ -25,7 +25,7 @@ import skrf
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from quoterm import p1db_post, rf  # noqa: E402
+from quoterm import eye, p1db_post, rf  # noqa: E402
 
 CONFIG = "signoff/quoterm.toml"
 CORNERS = ["tt", "ss_hot", "ss_hot_wcs", "ss_cold", "ff_cold"]
@@ -39,14 +39,20 @@ LARGEST_IMAGE = 300_000
 TRIM_CODES = 32
 TRIM_TEMPERATURE = 27
 
-# The trim rows sweep -20 and 100 C, so --at holds every corner at 27 C in
-# their place, and --samples 0 leaves out the mismatch rows.
+# Runs by name: the bench, its corners and signoff's options. The trim rows
+# sweep -20, 27 and 100 C, so --at holds every corner at 27 C in their place,
+# and --samples 0 leaves out the mismatch rows. ff_cold at 100 C is ff,
+# 1.26 V, 100 C with bcs resistors, where the tracked bias draws the most.
 BENCHES = {
-    "sparam": (CORNERS, []),
-    "noise": (CORNERS, []),
-    "p1db": (["tt"], []),
-    "trim_steps": (CORNERS, ["--samples", "0", "--at", f"temp={TRIM_TEMPERATURE}"]),
+    "sparam": ("sparam", CORNERS, []),
+    "noise": ("noise", CORNERS, []),
+    "p1db": ("p1db", ["tt"], []),
+    "trim_steps": ("trim_steps", CORNERS, ["--samples", "0", "--at", f"temp={TRIM_TEMPERATURE}"]),
+    "power": ("power", CORNERS, []),
+    "power_ff_hot": ("power", ["ff_cold"], ["--at", "temp=100"]),
+    "eye": ("eye", ["tt"], []),
 }
+EYE_SPAN = 2
 
 
 def relative(path):
@@ -66,26 +72,27 @@ def revision():
 
 # signoff runs
 
-def simulate(bench, jobs):
-    corners, options = BENCHES[bench]
-    command = ["signoff", "sim", "-j", str(jobs), "--out", str(relative(RUNS / bench)), *options,
+def simulate(name, jobs):
+    bench, corners, options = BENCHES[name]
+    command = ["signoff", "sim", "-j", str(jobs), "--out", str(relative(RUNS / name)), *options,
                CONFIG, bench, "--corner", ",".join(corners)]
     print(f"$ {shlex.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = RUNS / f"{bench}.log"
+    log = RUNS / f"{name}.log"
     log.write_text(f"$ {shlex.join(command)}\n{done.stdout}{done.stderr}exit {done.returncode}\n")
     if done.returncode not in (0, 1):
-        raise rf.MeasurementError(f"signoff sim exited {done.returncode} on {bench}, see {relative(log)}")
+        raise rf.MeasurementError(f"signoff sim exited {done.returncode} on {name}, see {relative(log)}")
     return done.returncode
 
 
-def printed_figures(bench):
-    """Figures per corner from signoff's lines "BENCH CORNER[ temp=..]: a=1, b=2" in the bench's log.
+def printed_figures(name):
+    """Figures per corner from signoff's lines "BENCH CORNER[ temp=..]: a=1, b=2" in the run's log.
 
     signoff prints "BENCH CORNER: message" for a run that failed, and every
     corner must have printed figures.
     """
-    log = RUNS / f"{bench}.log"
+    bench, run_corners, _ = BENCHES[name]
+    log = RUNS / f"{name}.log"
     try:
         text = log.read_text()
     except FileNotFoundError:
@@ -94,22 +101,22 @@ def printed_figures(bench):
     figures = {}
     for line in text.splitlines():
         match = re.match(rf"^{re.escape(bench)} (\w+)(?: [\w.]+=[^\s:]+)*: (.*)$", line)
-        if not match or match.group(1) not in BENCHES[bench][0]:
+        if not match or match.group(1) not in run_corners:
             continue
         corner, rest = match.groups()
         pairs = [item.partition("=") for item in rest.split(", ")]
         figures[corner] = {name: value for name, equals, value in pairs if equals and is_number(value)}
         if not figures[corner] or len(figures[corner]) != len(pairs):
             raise rf.MeasurementError(f"{relative(log)}: {bench} at {corner} failed: {rest}")
-    for corner in BENCHES[bench][0]:
+    for corner in run_corners:
         if corner not in figures:
             raise rf.MeasurementError(f"{relative(log)}: no figures from {bench} at {corner}")
     return figures
 
 
-def run_folder(bench, corner):
+def run_folder(name, corner):
     """The corner's run folder, named CORNER, or CORNER_temp_T under --at."""
-    spec = RUNS / bench / "spec" / bench
+    spec = RUNS / name / "spec" / BENCHES[name][0]
     found = [path for path in spec.glob(f"{corner}*") if re.fullmatch(rf"{corner}(_temp_[-\d.]+)?", path.name)]
     if len(found) != 1:
         raise rf.MeasurementError(f"{relative(spec)}: {len(found)} run folders for {corner}, not one")
@@ -319,6 +326,25 @@ def plot_p1db(inputs, outputs, output_amplitude, gain_db):
     save(figure, "datasheet_p1db.png")
 
 
+def plot_eye(times, values, start, delay, figures):
+    """Every pair of bits of the analysed pattern laid over one another, two bits wide."""
+    figure, axes = new_plot(f"Eye at {1e-9 / eye.BIT_TIME:g} Gb/s, PRBS7, tt, differential output into 100 ohm")
+    bit_time = eye.BIT_TIME
+    # Traces start half a bit before each bit's delayed centre, so the eye sits in the middle.
+    for index in range(127):
+        origin = start + delay + (index - 0.5) * bit_time
+        window = (times >= origin) & (times <= origin + EYE_SPAN * bit_time)
+        if times[window][-1] - origin < EYE_SPAN * bit_time * 0.99:
+            continue
+        axes.plot(1e12 * (times[window] - origin), 1000 * values[window], color="C0", linewidth=0.6, alpha=0.35)
+    axes.set_xlim(0, 1e12 * EYE_SPAN * bit_time)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("v(outp) - v(outn) (mV)")
+    axes.text(0.02, 0.03, f"DDJ {figures['ddj_ps']:.1f} ps p-p, opening {figures['opening_mv']:.0f} mV "
+              f"({figures['opening_pct']:.0f}% of the levels)", transform=axes.transAxes, fontsize=8)
+    save(figure, "datasheet_eye.png")
+
+
 def plot_trim(trim):
     figure, axes = new_plot(f"Input-referred offset against trim code at {TRIM_TEMPERATURE} C")
     codes = np.arange(TRIM_CODES)
@@ -368,13 +394,16 @@ def main():
     noise = {corner: rf.read_noise(run_folder("noise", corner) / "noise.txt") for corner in CORNERS}
     inputs, outputs = read_p1db(run_folder("p1db", "tt"))
     trim = {corner: read_trim_codes(run_folder("trim_steps", corner) / "trim_codes.txt") for corner in CORNERS}
+    times, vin, vout = eye.read_eye(run_folder("eye", "tt") / "eye.txt")
+    eye_start = len(eye.pattern()) * eye.BIT_TIME - 127 * eye.BIT_TIME
+    eye_out = eye.eye_figures(times, vout, eye_start, eye.prbs7(127))
 
     # key figures, held to signoff's own
     corners = {}
     for corner in CORNERS:
         frequency, s = sparam[corner]
         figures = rf.sparam_figures(frequency, s)
-        corners[corner] = {name: figures[name] for name in ("s21_db", "bw_ghz", "s11_db")}
+        corners[corner] = {name: figures[name] for name in ("s21_db", "bw_ghz", "s11_db", "gd_ps", "gd_variation_ps")}
         corners[corner]["nf_db"] = rf.noise_figure_db(*noise[corner])
     output_amplitude, gain_db = p1db_post.compression_point(inputs, outputs)
     p1db = {"corner": "tt", "p1db_dbm": float(p1db_post.dbm(output_amplitude)),
@@ -396,6 +425,15 @@ def main():
         elif not agrees(value, reference):
             raise rf.MeasurementError(f"{figure} at {corner}: {value:.6g} here, {reference} from signoff")
 
+    for name in ("ddj_ps", "opening_mv", "opening_pct"):
+        if not agrees(eye_out[name], printed["eye"]["tt"][f"eye_{name}"]):
+            raise rf.MeasurementError(f"eye {name}: {eye_out[name]:.6g} here, "
+                                      f"{printed['eye']['tt'][f'eye_{name}']} from signoff")
+    supply = {corner: {"supply_ma": float(printed["power"][corner]["supply_ma"]),
+                       "power_mw": float(printed["power"][corner]["power_mw"])} for corner in CORNERS}
+    supply["ff_1v26_100c_bcs"] = {name: float(printed["power_ff_hot"]["ff_cold"][name])
+                                  for name in ("supply_ma", "power_mw")}
+
     # The file's codes against the ranges the deck printed, to 1 uV, which
     # catches a code written on the wrong line.
     for corner, offsets in trim.items():
@@ -413,6 +451,7 @@ def main():
     plot_noise(noise, limit(rows, "noise.nf_db", "max"))
     plot_p1db(inputs, outputs, output_amplitude, gain_db)
     plot_trim(trim)
+    plot_eye(times, vout, eye_start, eye_out["delay_ps"] * 1e-12, eye_out)
 
     # Touchstone files
     touchstone = OUT / "touchstone"
@@ -426,7 +465,8 @@ def main():
         print(f"wrote {relative(path)}")
 
     # figures.json
-    record = {**provenance, "corners": corners, "p1db": p1db,
+    record = {**provenance, "corners": corners, "p1db": p1db, "supply": supply,
+              "eye": {"corner": "tt", "source_swing_mv_pp": 1000 * eye.SWING, **printed["eye"]["tt"]},
               "trim_temperature_c": TRIM_TEMPERATURE,
               "trim_offset_mv": {corner: [round(value, 4) + 0.0 for value in offsets]
                                  for corner, offsets in trim.items()}}
