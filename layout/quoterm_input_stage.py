@@ -15,8 +15,9 @@ TAIL_UNIT_NG = 10
 LOAD_W, LOAD_L = 10.0, 2.615
 FEEDBACK_W, FEEDBACK_L = 4.0, 3.885
 RESISTOR_SEGMENTS = 2
+HEADER_W, HEADER_L, HEADER_NG, HEADER_UNITS = 480.0, 0.13, 48, 4
 
-# kit nmos PCell: finger pitch l + 0.38, strips 0.07 in from the active edge
+# kit MOS PCells: finger pitch l + 0.38, strips 0.07 in from the active edge
 FINGER_SPACE = 0.38
 STRIP_INSET = 0.07
 STRIP_W = 0.16
@@ -25,21 +26,33 @@ GATE_INSET = 0.34
 # placement
 PAIR_PITCH = 3.0
 TAIL_GAP = 0.7
+HEADER_GAP = 0.7
 RESISTOR_GAP = 1.0
 DUMMY_RESISTOR_W = 2.0
 ROW_Y = 4.7
 NARROW_BUS = 0.8
 WIDE_BUS = 2.0
-O1_BUS = 1.0
+INPUT_BUS = 1.2
 BUS_SPACE = 0.5
 GROUP_SPACE = 3.0
 STRAP = 1.0
 STRAP_SPACE = 0.5
 
+# metal sized for the worst DC current (doc/input_stage_currents.rst)
+O1_BUS = 2.0
+LOAD_DROP = 4.5
+LOWER_DROP = 2.5
+FEEDBACK_DROP = 1.0
+TAIL_STRAP = 3.0
+VDD_BAR = 3.9
+PAIR_DRAIN_STRIP = 0.27
+TAIL_DRAIN_STRIP = 0.34
+
 OUTPUT = globals().get("output") or "build/gds/quoterm_input_stage.gds"
 
-GATPOLY, CONT, METAL1 = (5, 0), (6, 0), (8, 0)
+ACTIV, GATPOLY, CONT, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (31, 0)
 VIA1, METAL2, VIA2, METAL3, VIA3, METAL4 = (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+VIA4, METAL5 = (66, 0), (67, 0)
 LABEL = 25
 
 layout = db.Layout()
@@ -87,6 +100,17 @@ def vias(layer, x0, y0, x1, y1, margin_x=0.06, margin_y=0.06):
         for row in range(rows):
             x, y = left + column * (size + space), bottom + row * (size + space)
             rect(layer, x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(lower, upper, x0, y0, x1, y1):
+    """Via arrays and metal pads from one metal up to another over the same box."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    cuts = {METAL1: VIA1, METAL2: VIA2, METAL3: VIA3, METAL4: VIA4}
+    for metal in metals[metals.index(lower):metals.index(upper)]:
+        rect(metal, x0, y0, x1, y1)
+        vias(cuts[metal], x0, y0, x1, y1)
+    rect(upper, x0, y0, x1, y1)
 
 
 def label(layer, text, x, y):
@@ -113,7 +137,7 @@ class Half:
         return rect(layer, x0, self.y(y0), x1, self.y(y1))
 
     def vias(self, layer, x0, y0, x1, y1, **margins):
-        vias(layer, x0, self.y(y0), x1, self.y(y1), **margins)
+        return vias(layer, x0, self.y(y0), x1, self.y(y1), **margins)
 
     def place(self, cell, x, y):
         mirror = db.DTrans.R0 if self.sign > 0 else db.DTrans.M0
@@ -128,7 +152,20 @@ GATE_BAR = (ROW_Y - 0.8, ROW_Y - 0.5)
 assert NEAR_GATE[1] + 0.3 <= GATE_BAR[0] + 1e-9
 
 
-def mos(half, x, w, l, ng, drain_bus, gate_bus, dummy=False):
+def device_width(l, ng):
+    return ng * (l + FINGER_SPACE) + 2 * STRIP_INSET + STRIP_W
+
+
+def gate_strap(half, x, l, ng, bar_x, base):
+    for k in range(ng):
+        centre = x + GATE_INSET + k * (l + FINGER_SPACE) + l / 2
+        half.rect(GATPOLY, centre - l / 2, GATE_BAR[1] - 0.05, centre + l / 2, base - 0.1)
+        half.rect(CONT, centre - 0.08, GATE_BAR[0] + 0.07, centre + 0.08, GATE_BAR[0] + 0.23)
+    half.rect(GATPOLY, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
+    half.rect(METAL1, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
+
+
+def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_metal2=False, dummy=False):
     """One nmos PCell with its gate strap, drain bar and stubs to the buses (local y)."""
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
     pitch = l + FINGER_SPACE
@@ -140,18 +177,13 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, dummy=False):
     centres = [x + GATE_INSET + k * pitch + l / 2 for k in range(ng)]
     drains = strips[1::2]
     top_of_fingers = base + w / ng
-
-    # gate strap
     bar_x = (strips[0], strips[-1] + STRIP_W) if dummy else (centres[0] - 0.15, centres[-1] + 0.15)
-    for centre in centres:
-        half.rect(GATPOLY, centre - l / 2, GATE_BAR[1] - 0.05, centre + l / 2, base - 0.1)
-        half.rect(CONT, centre - 0.08, GATE_BAR[0] + 0.07, centre + 0.08, GATE_BAR[0] + 0.23)
-    half.rect(GATPOLY, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
-    half.rect(METAL1, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
+    gate_strap(half, x, l, ng, bar_x, base)
 
     # drain bar
     bar = (top_of_fingers + 0.55, top_of_fingers + 0.95)
-    first, last = (strips[0], strips[-1]) if dummy else (drains[0], drains[-1])
+    widen = (drain_strip - STRIP_W) / 2
+    first, last = (strips[0], strips[-1]) if dummy else (drains[0] - widen, drains[-1] + widen)
     half.rect(METAL1, first, bar[0], last + STRIP_W, bar[1])
 
     if dummy:
@@ -163,8 +195,12 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, dummy=False):
         half.rect(METAL1, middle - 0.2, 0.2, middle + 0.2, GATE_BAR[0] + 0.05)
         return
 
+    # drains, widened for their share of a fully switched side
     for strip in drains:
-        half.rect(METAL1, strip, top_of_fingers - 0.1, strip + STRIP_W, bar[0] + 0.05)
+        half.rect(METAL1, strip - widen, base, strip + STRIP_W + widen, bar[0] + 0.05)
+        if drain_metal2:
+            half.vias(VIA1, strip - widen, base + 0.24, strip + STRIP_W + widen, top_of_fingers - 0.24, margin_x=0.01)
+            half.rect(METAL2, strip - 0.07, base + 0.2, strip + STRIP_W + 0.07, bar[1])
     half.vias(VIA1, first, bar[0], last + STRIP_W, bar[1])
     half.rect(METAL2, first, bar[0], last + STRIP_W, bar[1])
 
@@ -184,10 +220,6 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, dummy=False):
         half.vias(VIA2, centre - 0.15, gate_bus[0], centre + 0.15, gate_bus[1], margin_x=0.055)
         half.rect(METAL2, centre - 0.15, bar[0], centre + 0.15, drain_bus[1])
         half.vias(VIA2, centre - 0.15, drain_bus[0], centre + 0.15, drain_bus[1], margin_x=0.055)
-
-
-def device_width(l, ng):
-    return ng * (l + FINGER_SPACE) + 2 * STRIP_INSET + STRIP_W
 
 
 def drain_stack(finger, widths):
@@ -226,7 +258,8 @@ for name, (half, row, gate_order, drain_order) in halves.items():
         if kind == "D":
             mos(half, x, PAIR_W, PAIR_L, PAIR_NG, None, None, dummy=True)
         else:
-            mos(half, x, PAIR_W, PAIR_L, PAIR_NG, drain_y[name][drains[kind]], gate_y[name][gates[kind]])
+            mos(half, x, PAIR_W, PAIR_L, PAIR_NG, drain_y[name][drains[kind]], gate_y[name][gates[kind]],
+                drain_strip=PAIR_DRAIN_STRIP)
 
 # tail rows: the controlled units in the middle of both rows
 assert abs(TAIL_FIXED_W / TAIL_FIXED_NG - finger) < 1e-9 and abs(TAIL_CONTROLLED_W / TAIL_CONTROLLED_NG - finger) < 1e-9
@@ -250,19 +283,18 @@ for half in tail_halves:
         if kind == "d":
             mos(half, x, dummy_ng * finger, TAIL_L, dummy_ng, None, None, dummy=True)
         else:
-            mos(half, x, tail_unit_w, TAIL_L, TAIL_UNIT_NG, tail_drains[0], tail_gates["vbn" if kind == "F" else "vctl"])
+            mos(half, x, tail_unit_w, TAIL_L, TAIL_UNIT_NG, tail_drains[0], tail_gates["vbn" if kind == "F" else "vctl"],
+                drain_strip=TAIL_DRAIN_STRIP, drain_metal2=True)
         x += widths[kind] + TAIL_GAP
 
-# straps beside the rows: left tail, inp, o1n; the right side mirrors with inn and o1p
-def strap_x(slot, right):
-    inner = -STRAP_SPACE - slot * (STRAP + STRAP_SPACE)
-    x0, x1 = inner - STRAP, inner
+
+# inp and vbn straps on the left, inn and vctl on the right
+def strap_x(right):
+    x0, x1 = -STRAP_SPACE - STRAP, -STRAP_SPACE
     return (2 * centre_x - x1, 2 * centre_x - x0) if right else (x0, x1)
 
 
-bus_left, bus_right = strap_x(2, False)[0] - 0.1, strap_x(2, True)[1] + 0.1
-ring_inner_x = (bus_left - 1.9, bus_right + 1.9)
-ring_x = (ring_inner_x[0] - 1.0, ring_inner_x[1] + 1.0)
+bus_left, bus_right = strap_x(False)[0] - 0.1, strap_x(True)[1] + 0.1
 
 # pair buses
 bus("tail", -MIDDLE_TOP, MIDDLE_TOP, bus_left, bus_right)
@@ -271,19 +303,17 @@ for name, (half, *_) in halves.items():
         bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
     for net, (y0, y1) in drain_y[name].items():
         bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
-substrate_strip(0.0, ring_inner_x[0] + 0.5, ring_inner_x[1] - 0.5)
 
 # tail buses
-bus("vss", tail_middle - MIDDLE_TOP, tail_middle + MIDDLE_TOP, ring_x[0], ring_x[1])
+bus("vss", tail_middle - MIDDLE_TOP, tail_middle + MIDDLE_TOP, bus_left, bus_right)
 for half in tail_halves:
     for net, (y0, y1) in tail_gates.items():
         bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
     bus("tail", half.y(tail_drains[0][0]), half.y(tail_drains[0][1]), bus_left, bus_right)
-substrate_strip(tail_middle, ring_inner_x[0] + 0.5, ring_inner_x[1] - 0.5)
 
 # tail gate buses join on Metal2 beside the rows
 for net, right in (("vbn", False), ("vctl", True)):
-    x0, x1 = strap_x(1, right)
+    x0, x1 = strap_x(right)
     y0, y1 = min(box.bottom for box in buses[net]), max(box.top for box in buses[net])
     rect(METAL2, x0 + 0.2, y0, x1 - 0.2, y1)
     for box in buses[net]:
@@ -296,60 +326,204 @@ resistors = [("dummy", None)] + half_row + half_row[::-1] + [("dummy", None)]
 assert len(half_row) == 2 * RESISTOR_SEGMENTS
 sizes = {"RL": (load_w, LOAD_L), "RF": (feedback_w, FEEDBACK_L), "dummy": (DUMMY_RESISTOR_W, FEEDBACK_L)}
 row_width = sum(sizes[kind][0] for kind, _ in resistors) + RESISTOR_GAP * (len(resistors) - 1)
-resistor_y = pair_drains[-1][1] + 1.05
+resistor_y = pair_drains[-1][1] + 1.3
 tallest = max(length for _, length in sizes.values())
 channel = resistor_y + tallest + 0.43 + 0.7
 resistor_buses = {}
-# vdd beside inp and vss beside inn, so each input bus has one quiet neighbour
-for net, width in (("vdd", WIDE_BUS), ("inp", NARROW_BUS), ("inn", NARROW_BUS), ("vss", O1_BUS)):
+# The ring's strip lies under inp and the header under inn, so each input bus has one quiet neighbour.
+for net, width in (("ring", O1_BUS / 2), ("inp", INPUT_BUS), ("inn", INPUT_BUS)):
     resistor_buses[net] = (channel, channel + width)
-    bus(net, channel, channel + width, ring_x[0] if net == "vss" else bus_left, ring_x[1] if net == "vss" else bus_right)
+    bus(net, channel, channel + width, bus_left, bus_right)
     channel += width + BUS_SPACE
-far_ends = {("RL", "A"): "vdd", ("RL", "B"): "vdd", ("RF", "A"): "inp", ("RF", "B"): "inn"}
+header_y = channel - BUS_SPACE + 0.8
+far_ends = {("RF", "A"): "inp", ("RF", "B"): "inn"}
 near_ends = {"A": "o1n", "B": "o1p"}
+lower_o1 = {net: (halves["lower"][0].y(y1), halves["lower"][0].y(y0)) for net, (y0, y1) in drain_y["lower"].items()}
 
 x = centre_x - row_width / 2
+load_heads = []
 for kind, side_name in resistors:
     w, length = sizes[kind]
     resistor = pcell("rppd", w=um(w), l=um(length), b="0")
     top.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(db.DVector(x, resistor_y))))
     near = (x + 0.02, resistor_y - 0.43, x + w - 0.02, resistor_y - 0.13)
     far = (x + 0.02, resistor_y + length + 0.13, x + w - 0.02, resistor_y + length + 0.43)
-    vias(VIA1, *near, margin_y=0.055)
-    vias(VIA1, *far, margin_y=0.055)
     if kind == "dummy":
-        bottom, top_y = resistor_buses["vss"]
+        vias(VIA1, *near, margin_y=0.055)
+        vias(VIA1, *far, margin_y=0.055)
+        bottom, top_y = resistor_buses["ring"]
         rect(METAL2, near[0], near[1], near[2], top_y)
         vias(VIA2, near[0], bottom, near[2], top_y)
+    elif kind == "RL":
+        # A head's one row of cuts carries 4 mA, so each RL1 head gets three rows
+        # on Metal1 drawn past both sides of its contact bar.
+        near_pad = (near[0], near[1] - 0.49, near[2], near[3] + 0.49)
+        far_pad = (far[0], far[1] - 0.49, far[2], far[3] + 0.49)
+        stack(METAL1, METAL4, *near_pad)
+        stack(METAL1, METAL4, *far_pad)
+        load_heads.append(far_pad)
+        net = near_ends[side_name]
+        centre = (near[0] + near[2]) / 2
+        rect(METAL4, centre - LOAD_DROP / 2, drain_y["upper"][net][0], centre + LOAD_DROP / 2, near_pad[3])
+        vias(VIA3, centre - LOAD_DROP / 2, drain_y["upper"][net][0], centre + LOAD_DROP / 2, drain_y["upper"][net][1])
+        # the drop goes on to the lower row's o1 bus, so no side strap carries a row's current
+        rect(METAL4, centre - LOWER_DROP / 2, lower_o1[net][0], centre + LOWER_DROP / 2, drain_y["upper"][net][0])
+        vias(VIA3, centre - LOWER_DROP / 2, lower_o1[net][0], centre + LOWER_DROP / 2, lower_o1[net][1])
     else:
+        vias(VIA1, *near, margin_y=0.055)
+        vias(VIA1, *far, margin_y=0.055)
         # near end: down over the o1 buses on Metal4, clear of the pair's Metal2 stubs
         rect(METAL2, *near)
         vias(VIA2, *near, margin_y=0.055)
         rect(METAL3, *near)
         net = near_ends[side_name]
         target = drain_y["upper"][net]
-        centre, half_w = (near[0] + near[2]) / 2, min(0.5, (near[2] - near[0]) / 2)
-        rect(METAL4, centre - half_w, target[0], centre + half_w, near[3])
-        vias(VIA3, centre - half_w, near[1], centre + half_w, near[3], margin_y=0.055)
-        vias(VIA3, centre - half_w, target[0], centre + half_w, target[1])
+        centre = (near[0] + near[2]) / 2
+        rect(METAL4, centre - FEEDBACK_DROP / 2, target[0], centre + FEEDBACK_DROP / 2, near[3])
+        vias(VIA3, centre - FEEDBACK_DROP / 2, near[1], centre + FEEDBACK_DROP / 2, near[3], margin_y=0.055)
+        vias(VIA3, centre - FEEDBACK_DROP / 2, target[0], centre + FEEDBACK_DROP / 2, target[1])
         # far end: up to its bus on Metal2
         bottom, top_y = resistor_buses[far_ends[kind, side_name]]
         rect(METAL2, far[0], far[1], far[2], top_y)
         vias(VIA2, far[0], bottom, far[2], top_y)
     x += w + RESISTOR_GAP
 
-# straps
-for slot, left_net, right_net in ((0, "tail", "tail"), (1, "inp", "inn"), (2, "o1n", "o1p")):
-    for right, net in ((False, left_net), (True, right_net)):
-        x0, x1 = strap_x(slot, right)
-        y0, y1 = min(box.bottom for box in buses[net]), max(box.top for box in buses[net])
-        rect(METAL4, x0, y0, x1, y1)
-        for box in buses[net]:
-            vias(VIA3, x0, box.bottom, x1, box.top)
+# tail straps: the pair's tail bus down to both tail drain buses, between the RL1 drops
+tail_bus_boxes = [box for box in buses["tail"]]
+lowest_tail = min(box.bottom for box in tail_bus_boxes)
+strap_centres = [centre_x + sign * offset for offset in (10.5, 33.0) for sign in (-1, 1)]
+for centre in strap_centres:
+    x0, x1 = centre - TAIL_STRAP / 2, centre + TAIL_STRAP / 2
+    rect(METAL4, x0, lowest_tail, x1, MIDDLE_TOP)
+    for box in tail_bus_boxes:
+        vias(VIA3, x0, box.bottom, x1, box.top)
 
-# guard ring
-ring_y = (min(box.bottom for boxes in buses.values() for box in boxes) - 2.0,
-          max(box.top for boxes in buses.values() for box in boxes) + 1.0)
+# header: four PMOS at the common top of both RL1, drains on Metal3 and Metal4 over the devices
+header_unit = device_width(HEADER_L, HEADER_NG)
+header_width = HEADER_UNITS * header_unit + (HEADER_UNITS - 1) * HEADER_GAP
+header_left = centre_x - header_width / 2
+header_right = header_left + header_width
+header_finger = HEADER_W / HEADER_NG
+header = Half(header_y - ROW_Y, 1)
+header_top = header_y + header_finger
+tap_y = header_top + 1.0
+vdd_bar = (header_top + 0.5, header_top + 0.5 + VDD_BAR)
+header_pitch = HEADER_L + FINGER_SPACE
+for unit in range(HEADER_UNITS):
+    x = header_left + unit * (header_unit + HEADER_GAP)
+    device = pcell("pmos", w=um(HEADER_W), l=um(HEADER_L), ng=str(HEADER_NG))
+    header.place(device, x, ROW_Y)
+    for k in range(HEADER_NG):
+        centre = x + GATE_INSET + k * header_pitch + HEADER_L / 2
+        header.rect(GATPOLY, centre - HEADER_L / 2, GATE_BAR[1] - 0.05, centre + HEADER_L / 2, ROW_Y - 0.1)
+        header.rect(CONT, centre - 0.08, GATE_BAR[0] + 0.07, centre + 0.08, GATE_BAR[0] + 0.23)
+    for k in range(HEADER_NG + 1):
+        left = x + STRIP_INSET + k * header_pitch - 0.025
+        right = left + STRIP_W + 0.05
+        rect(METAL1, left, header_y, right, header_top)
+        vias(VIA1, left, header_y + 0.24, right, header_top - 0.24, margin_x=0.01)
+        if k % 2:
+            rect(METAL2, left, header_y, right, header_top)
+            vias(VIA2, left, header_y + 0.24, right, header_top - 0.24, margin_x=0.01)
+        else:
+            rect(METAL2, left, header_y, right, vdd_bar[1])
+            vias(VIA1, left, tap_y, right, tap_y + 1.0, margin_x=0.01, margin_y=0.1)
+            vias(VIA2, left, vdd_bar[0], right, vdd_bar[1], margin_x=0.01)
+first_gate = header_left + GATE_INSET - 0.15
+header_gate = (header_y - 0.8, header_y - 0.5)
+rect(GATPOLY, first_gate, header_gate[0], header_right - GATE_INSET + 0.15, header_gate[1])
+header_plate = (header_left, header_y, header_right, header_top)
+rect(METAL3, *header_plate)
+vias(VIA3, *header_plate)
+rect(METAL4, *header_plate)
+
+# top: one Metal4 finger from each RL1 head up to the header
+for x0, y0, x1, y1 in load_heads:
+    centre = (x0 + x1) / 2
+    rect(METAL4, centre - LOAD_DROP / 2, y0, centre + LOAD_DROP / 2, header_y)
+
+# power-down buffer beside the header: pd to pd_n (long inverter), pd_n to header_off
+buffer_x = header_right + 1.2
+inverter_x = buffer_x + 3.14
+driver_p = pcell("pmos", w="8u", l="0.13u", ng="4")
+driver_n = pcell("nmos", w="4u", l="0.13u", ng="2")
+input_p = pcell("pmos", w="1u", l="0.5u", ng="1")
+input_n = pcell("nmos", w="1u", l="0.5u", ng="1")
+pmos_y, nmos_y = header_y + 6.0, header_y + 0.5
+for cell, x, y in ((driver_p, buffer_x, pmos_y), (driver_n, buffer_x, nmos_y), (input_p, inverter_x, pmos_y), (input_n, inverter_x, nmos_y)):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def strip_at(x0, k, pitch=0.51):
+    return x0 + STRIP_INSET + k * pitch - 0.025, x0 + STRIP_INSET + k * pitch + STRIP_W + 0.025
+
+
+# header_off: driver drains down to the header's gate bar
+off_left, off_right = strip_at(buffer_x, 1)
+for y0, y1 in ((pmos_y, pmos_y + 2.0), (nmos_y, nmos_y + 2.0)):
+    rect(METAL1, off_left, y0, off_right, y1)
+    vias(VIA1, off_left, y0 + 0.2, off_right, y1 - 0.2, margin_x=0.01)
+third_left, third_right = strip_at(buffer_x, 3)
+rect(METAL1, third_left, pmos_y, third_right, pmos_y + 2.0)
+vias(VIA1, third_left, pmos_y + 0.2, third_right, pmos_y + 2.0 - 0.2, margin_x=0.01)
+rect(METAL2, third_left, pmos_y - 0.8, third_right, pmos_y + 2.0)
+rect(METAL2, off_left, pmos_y - 0.8, third_right, pmos_y - 0.5)
+rect(METAL2, off_left, header_gate[0], off_right, pmos_y + 2.0)
+rect(METAL1, first_gate, header_gate[0], off_right + 0.1, header_gate[1])
+vias(VIA1, off_left, header_gate[0], off_right, header_gate[1], margin_x=0.01, margin_y=0.055)
+
+# driver gates on a poly bar, fed from pd_n
+drive_gate = (header_y + 3.8, header_y + 4.1)
+for k in range(4):
+    centre = buffer_x + GATE_INSET + k * 0.51 + 0.065
+    low = nmos_y + 2.0 + 0.1 if k < 2 else drive_gate[0]
+    rect(GATPOLY, centre - 0.065, low, centre + 0.065, pmos_y - 0.1)
+rect(GATPOLY, buffer_x + GATE_INSET, drive_gate[0], buffer_x + 2.7, drive_gate[1])
+rect(CONT, buffer_x + 2.4, drive_gate[0] + 0.07, buffer_x + 2.56, drive_gate[0] + 0.23)
+rect(METAL1, buffer_x + 2.33, drive_gate[0], inverter_x + 0.3, drive_gate[1])
+pd_n_left, pd_n_right = strip_at(inverter_x, 0, 0.88)
+vias(VIA1, pd_n_left, drive_gate[0], pd_n_right, drive_gate[1], margin_x=0.01, margin_y=0.055)
+for y0, y1 in ((pmos_y, pmos_y + 1.0), (nmos_y, nmos_y + 1.0)):
+    rect(METAL1, pd_n_left, y0, pd_n_right, y1)
+    vias(VIA1, pd_n_left, y0 + 0.2, pd_n_right, y1 - 0.2, margin_x=0.01)
+rect(METAL2, pd_n_left, nmos_y, pd_n_right, pmos_y + 1.0)
+
+# input gate, fed from the pd pin
+pd_y = (header_y + 4.7, header_y + 5.0)
+rect(GATPOLY, inverter_x + 0.34, nmos_y + 1.1, inverter_x + 0.84, pmos_y - 0.1)
+rect(CONT, inverter_x + 0.51, pd_y[0] + 0.07, inverter_x + 0.67, pd_y[0] + 0.23)
+rect(METAL1, inverter_x + 0.44, pd_y[0], inverter_x + 1.75, pd_y[1])
+pd_pad = (inverter_x + 1.4, pd_y[0] - 0.1, inverter_x + 1.75, pd_y[1] + 0.1)
+stack(METAL1, METAL3, *pd_pad)
+
+# buffer sources: PMOS up to the vdd bar, NMOS down to the ring
+for x0, k, pitch, height in ((buffer_x, 0, 0.51, 2.0), (buffer_x, 2, 0.51, 2.0), (buffer_x, 4, 0.51, 2.0), (inverter_x, 1, 0.88, 1.0)):
+    left, right = strip_at(x0, k, pitch)
+    rect(METAL1, left, pmos_y, right, pmos_y + height)
+    vias(VIA1, left, pmos_y + 0.2, right, pmos_y + height - 0.2, margin_x=0.01)
+    rect(METAL2, left, pmos_y, right, vdd_bar[1])
+    vias(VIA1, left, tap_y, right, tap_y + 1.0, margin_x=0.01, margin_y=0.1)
+    vias(VIA2, left, vdd_bar[0], right, vdd_bar[1], margin_x=0.01)
+buffer_ground = (header_y - 0.15, header_y + 0.15)
+for x0, k, pitch in ((buffer_x, 0, 0.51), (buffer_x, 2, 0.51), (inverter_x, 1, 0.88)):
+    left, right = strip_at(x0, k, pitch)
+    rect(METAL1, left + 0.025, buffer_ground[0], right - 0.025, nmos_y + 0.1)
+
+# n-well: header, buffer PMOS and the tap along their top
+buffer_right = inverter_x + device_width(0.5, 1)
+tap_right = buffer_right + 0.4
+rect(NWELL, header_left - 0.64, header_y - 0.31, buffer_x - 0.6, tap_y + 1.24)
+rect(NWELL, buffer_x - 0.6, pmos_y - 0.31, tap_right + 0.24, tap_y + 1.24)
+tap = pcell("ntap1", w=um(snap(tap_right - header_left + 0.4)), l="1u")
+top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(header_left - 0.4, tap_y))))
+
+# guard ring, a substrate strip under each middle bus
+ring_inner_x = (bus_left - 1.9, max(bus_right + 1.9, tap_right + 1.5))
+ring_x = (ring_inner_x[0] - 1.0, ring_inner_x[1] + 1.0)
+ring_y = (tail_middle - tail_drains[0][1] - 2.0, tap_y + 1.24 + 1.2)
+rect(METAL1, buffer_x, buffer_ground[0], ring_x[1] - 0.5, buffer_ground[1])
+for middle_y in (0.0, tail_middle):
+    substrate_strip(middle_y, ring_inner_x[0] + 0.5, ring_inner_x[1] - 0.5)
 ring_w = snap(ring_x[1] - ring_x[0])
 ring_h = snap(ring_y[1] - ring_y[0] - 1.0)
 for y in (ring_y[0] - 1.0, ring_y[1]):
@@ -362,24 +536,59 @@ for middle_y in (0.0, tail_middle):
     rect(METAL1, ring_inner_x[0] - 0.4, middle_y - 0.42, ring_inner_x[0] + 0.8, middle_y + 0.42)
     rect(METAL1, ring_inner_x[1] - 0.8, middle_y - 0.42, ring_inner_x[1] + 0.4, middle_y + 0.42)
 
-# vss buses down to the ring
-for box in buses["vss"]:
-    for x in ring_x[0], ring_x[1] - 1.0:
-        vias(VIA1, x + 0.08, box.bottom, x + 0.92, box.top)
-        rect(METAL2, x + 0.08, box.bottom, x + 0.92, box.top)
-        vias(VIA2, x + 0.08, box.bottom, x + 0.92, box.top)
+# The resistor dummies' strip is the ring's and stays off the vss return.
+bottom, top_y = resistor_buses["ring"]
+rect(METAL3, ring_x[0] + 0.08, bottom, bus_left, top_y)
+rect(METAL3, bus_right, bottom, ring_x[1] - 0.08, top_y)
+for x in ring_x[0], ring_x[1] - 1.0:
+    stack(METAL1, METAL3, x + 0.08, bottom, x + 0.92, top_y)
 
-# ports
-for net in ("inp", "inn", "vdd"):
-    y0, y1 = resistor_buses[net]
-    label(METAL3, net, centre_x, (y0 + y1) / 2)
-for net in ("o1n", "o1p"):
+# vdd: the bar over the header's sources, Metal3 to Metal5, along the top edge
+edge_top = ring_y[1] + 1.0
+vdd_box = (ring_x[0], vdd_bar[0], ring_x[1], vdd_bar[1])
+stack(METAL3, METAL5, *vdd_box)
+assert vdd_bar[1] <= edge_top
+
+# vss: the tail return on Metal5 from the tail's source bus to the bottom edge
+edge_bottom = ring_y[0] - 1.0
+vss_box = buses["vss"][0]
+gaps = sorted([bus_left] + [c + sign * (TAIL_STRAP / 2 + 0.5) for c in strap_centres for sign in (-1, 1)] + [bus_right])
+for x0, x1 in zip(gaps[0::2], gaps[1::2]):
+    stack(METAL3, METAL5, x0, vss_box.bottom, x1, vss_box.top)
+rect(METAL5, ring_x[0], edge_bottom, ring_x[1], vss_box.top)
+# The ring joins vss at this one point under the pin, so no tail current flows in it.
+stack(METAL1, METAL5, centre_x - 2.0, edge_bottom + 0.08, centre_x + 2.0, ring_y[0] - 0.08)
+
+# straps: inp and inn join their gate buses to the channel
+for right, net in ((False, "inp"), (True, "inn")):
+    x0, x1 = strap_x(right)
+    y0, y1 = min(box.bottom for box in buses[net]), max(box.top for box in buses[net])
+    rect(METAL4, x0, y0, x1, y1)
+    for box in buses[net]:
+        vias(VIA3, x0, box.bottom, x1, box.top)
+
+# pins at the edges
+def edge_pin(net, y0, y1, left=True, both=False):
+    if left or both:
+        rect(METAL3, ring_x[0], y0, bus_left, y1)
+    if not left or both:
+        rect(METAL3, bus_right, y0, ring_x[1], y1)
+    label(METAL3, net, ring_x[0] + 0.5 if left else ring_x[1] - 0.5, (y0 + y1) / 2)
+
+
+edge_pin("inp", *resistor_buses["inp"])
+edge_pin("inn", *resistor_buses["inn"], left=False)
+# Both o1 buses reach both edges, so the two sides carry the same pin metal.
+for net, left in (("o1n", True), ("o1p", False)):
     y0, y1 = drain_y["upper"][net]
-    label(METAL3, net, centre_x, halves["upper"][0].y((y0 + y1) / 2))
-for net in ("vbn", "vctl"):
-    box = buses[net][0]
-    label(METAL3, net, centre_x, box.center().y)
-label(METAL1, "vss", ring_x[0] + 0.5, 0.5 * (ring_y[0] + ring_y[1]))
+    edge_pin(net, halves["upper"][0].y(y0), halves["upper"][0].y(y1), left=left, both=True)
+upper_tail = tail_halves[0]
+edge_pin("vbn", upper_tail.y(tail_gates["vbn"][0]), upper_tail.y(tail_gates["vbn"][1]))
+edge_pin("vctl", upper_tail.y(tail_gates["vctl"][0]), upper_tail.y(tail_gates["vctl"][1]), left=False)
+rect(METAL3, pd_pad[0], pd_pad[1], ring_x[1], pd_pad[3])
+label(METAL3, "pd", ring_x[1] - 0.5, (pd_pad[1] + pd_pad[3]) / 2)
+label(METAL5, "vdd", centre_x, edge_top - 0.5)
+label(METAL5, "vss", centre_x, edge_bottom + 0.5)
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
