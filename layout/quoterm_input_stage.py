@@ -42,11 +42,14 @@ STRAP_SPACE = 0.5
 O1_BUS = 2.0
 LOAD_DROP = 4.5
 LOWER_DROP = 2.5
-FEEDBACK_DROP = 1.0
+FEEDBACK_DROP = 1.6
 TAIL_STRAP = 3.0
 VDD_BAR = 3.9
-PAIR_DRAIN_STRIP = 0.27
+PAIR_DRAIN_STRIP = 0.28
+PAIR_DRAIN_WIDENED = 2.0
 TAIL_DRAIN_STRIP = 0.34
+TAIL_SOURCE_STRIP = 0.35
+TAIL_DRAIN_STUB = 0.5
 
 OUTPUT = globals().get("output") or "build/gds/quoterm_input_stage.gds"
 
@@ -165,7 +168,8 @@ def gate_strap(half, x, l, ng, bar_x, base):
     half.rect(METAL1, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
 
 
-def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_metal2=False, dummy=False):
+def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, widened=None, drain_metal2=False,
+        source_strip=0.21, drain_stub=0.3, dummy=False):
     """One nmos PCell with its gate strap, drain bar and stubs to the buses (local y)."""
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
     pitch = l + FINGER_SPACE
@@ -195,9 +199,11 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_metal
         half.rect(METAL1, middle - 0.2, 0.2, middle + 0.2, GATE_BAR[0] + 0.05)
         return
 
-    # drains, widened for their share of a fully switched side
+    # A drain strip gathers its fingers' current towards the bar, so only its top
+    # part is widened, which keeps the extra drain-to-source capacitance small.
     for strip in drains:
-        half.rect(METAL1, strip - widen, base, strip + STRIP_W + widen, bar[0] + 0.05)
+        low = base if widened is None else top_of_fingers - widened
+        half.rect(METAL1, strip - widen, low, strip + STRIP_W + widen, bar[0] + 0.05)
         if drain_metal2:
             half.vias(VIA1, strip - widen, base + 0.24, strip + STRIP_W + widen, top_of_fingers - 0.24, margin_x=0.01)
             half.rect(METAL2, strip - 0.07, base + 0.2, strip + STRIP_W + 0.07, bar[1])
@@ -206,7 +212,7 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_metal
 
     # sources down to the middle bus, widened for Via1
     for strip in strips[0::2]:
-        left, right = strip - 0.025, strip + STRIP_W + 0.025
+        left, right = strip + STRIP_W / 2 - source_strip / 2, strip + STRIP_W / 2 + source_strip / 2
         half.rect(METAL1, left, base, right, top_of_fingers)
         half.vias(VIA1, left, base + 0.24, right, top_of_fingers - 0.24, margin_x=0.01)
         half.rect(METAL2, left, -MIDDLE_TOP, right, top_of_fingers - 0.2)
@@ -218,8 +224,8 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_metal
         half.vias(VIA1, centre - 0.15, GATE_BAR[0], centre + 0.15, GATE_BAR[1], margin_x=0.055, margin_y=0.055)
         half.rect(METAL2, centre - 0.15, gate_bus[0], centre + 0.15, GATE_BAR[1])
         half.vias(VIA2, centre - 0.15, gate_bus[0], centre + 0.15, gate_bus[1], margin_x=0.055)
-        half.rect(METAL2, centre - 0.15, bar[0], centre + 0.15, drain_bus[1])
-        half.vias(VIA2, centre - 0.15, drain_bus[0], centre + 0.15, drain_bus[1], margin_x=0.055)
+        half.rect(METAL2, centre - drain_stub / 2, bar[0], centre + drain_stub / 2, drain_bus[1])
+        half.vias(VIA2, centre - drain_stub / 2, drain_bus[0], centre + drain_stub / 2, drain_bus[1], margin_x=0.055)
 
 
 def drain_stack(finger, widths):
@@ -259,7 +265,7 @@ for name, (half, row, gate_order, drain_order) in halves.items():
             mos(half, x, PAIR_W, PAIR_L, PAIR_NG, None, None, dummy=True)
         else:
             mos(half, x, PAIR_W, PAIR_L, PAIR_NG, drain_y[name][drains[kind]], gate_y[name][gates[kind]],
-                drain_strip=PAIR_DRAIN_STRIP)
+                drain_strip=PAIR_DRAIN_STRIP, widened=PAIR_DRAIN_WIDENED)
 
 # tail rows: the controlled units in the middle of both rows
 assert abs(TAIL_FIXED_W / TAIL_FIXED_NG - finger) < 1e-9 and abs(TAIL_CONTROLLED_W / TAIL_CONTROLLED_NG - finger) < 1e-9
@@ -284,7 +290,7 @@ for half in tail_halves:
             mos(half, x, dummy_ng * finger, TAIL_L, dummy_ng, None, None, dummy=True)
         else:
             mos(half, x, tail_unit_w, TAIL_L, TAIL_UNIT_NG, tail_drains[0], tail_gates["vbn" if kind == "F" else "vctl"],
-                drain_strip=TAIL_DRAIN_STRIP, drain_metal2=True)
+                drain_strip=TAIL_DRAIN_STRIP, drain_metal2=True, source_strip=TAIL_SOURCE_STRIP, drain_stub=TAIL_DRAIN_STUB)
         x += widths[kind] + TAIL_GAP
 
 
@@ -330,8 +336,8 @@ resistor_y = pair_drains[-1][1] + 1.3
 tallest = max(length for _, length in sizes.values())
 channel = resistor_y + tallest + 0.43 + 0.7
 resistor_buses = {}
-# The ring's strip lies under inp and the header under inn, so each input bus has one quiet neighbour.
-for net, width in (("ring", O1_BUS / 2), ("inp", INPUT_BUS), ("inn", INPUT_BUS)):
+# The ring's strip sits below inp and the header above inn, so each input bus has one quiet neighbour.
+for net, width in (("ring", 1.0), ("inp", INPUT_BUS), ("inn", INPUT_BUS)):
     resistor_buses[net] = (channel, channel + width)
     bus(net, channel, channel + width, bus_left, bus_right)
     channel += width + BUS_SPACE
@@ -357,8 +363,8 @@ for kind, side_name in resistors:
     elif kind == "RL":
         # A head's one row of cuts carries 4 mA, so each RL1 head gets three rows
         # on Metal1 drawn past both sides of its contact bar.
-        near_pad = (near[0], near[1] - 0.49, near[2], near[3] + 0.49)
-        far_pad = (far[0], far[1] - 0.49, far[2], far[3] + 0.49)
+        near_pad = (near[0], near[1] - 0.5, near[2], near[3] + 0.5)
+        far_pad = (far[0], far[1] - 0.5, far[2], far[3] + 0.5)
         stack(METAL1, METAL4, *near_pad)
         stack(METAL1, METAL4, *far_pad)
         load_heads.append(far_pad)
@@ -389,7 +395,7 @@ for kind, side_name in resistors:
     x += w + RESISTOR_GAP
 
 # tail straps: the pair's tail bus down to both tail drain buses, between the RL1 drops
-tail_bus_boxes = [box for box in buses["tail"]]
+tail_bus_boxes = list(buses["tail"])
 lowest_tail = min(box.bottom for box in tail_bus_boxes)
 strap_centres = [centre_x + sign * offset for offset in (10.5, 33.0) for sign in (-1, 1)]
 for centre in strap_centres:
@@ -547,12 +553,14 @@ for x in ring_x[0], ring_x[1] - 1.0:
 edge_top = ring_y[1] + 1.0
 vdd_box = (ring_x[0], vdd_bar[0], ring_x[1], vdd_bar[1])
 stack(METAL3, METAL5, *vdd_box)
+# Metal5 also covers the header, so vdd taken from one end still meets the density limit.
+rect(METAL5, ring_x[0], header_y, ring_x[1], vdd_bar[1])
 assert vdd_bar[1] <= edge_top
 
 # vss: the tail return on Metal5 from the tail's source bus to the bottom edge
 edge_bottom = ring_y[0] - 1.0
 vss_box = buses["vss"][0]
-gaps = sorted([bus_left] + [c + sign * (TAIL_STRAP / 2 + 0.5) for c in strap_centres for sign in (-1, 1)] + [bus_right])
+gaps = sorted([bus_left, bus_right] + [centre + sign * (TAIL_STRAP / 2 + 0.5) for centre in strap_centres for sign in (-1, 1)])
 for x0, x1 in zip(gaps[0::2], gaps[1::2]):
     stack(METAL3, METAL5, x0, vss_box.bottom, x1, vss_box.top)
 rect(METAL5, ring_x[0], edge_bottom, ring_x[1], vss_box.top)

@@ -1,0 +1,290 @@
+Input stage currents
+====================
+
+Every path of the drawn input stage is sized for its DC current at ff,
+1.26 V, 100 °C with bcs resistors, where the tracked bias is largest. The
+limits are the kit's DC densities from its technology LEF: 1 mA/um on Metal1,
+2 mA/um on Metal2 to Metal5 and 0.4 mA a via cut, each with at least 25%
+margin. Extraction gives capacitance only, so no bench sees current density,
+and this table is the check.
+
+Currents
+--------
+
+``signoff sim signoff/quoterm.toml stability --corner ff_cold --at temp=100
+--schematic -j 2 --out build/ffhot`` printed ``stage1_ma = 11.634`` on the
+schematic. The split of the tail between its fixed part (8.75 mA) and its
+controlled part (2.88 mA) comes from an operating point of that run's deck,
+run by hand in ngspice with a 0 V source in series with each tail device.
+
+The block is DC-coupled, so a steady input difference can hold the pair fully
+switched, and one side then carries the whole tail. A DC-coupled source can
+also sit off the block's input level. RF is 243 ohm at bcs, so a source
+common mode 0.5 V away drives 0.5 V / (243 + 50) ohm = 1.71 mA a side through
+RF. With the source above the block's level, the CMFB moves both sides' RF
+current into the tail's controlled part. That gives the design currents below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Paths
+     - Current
+     - From
+   * - One side: drains, RL1 and its heads, the o1 buses and the RL1 drops
+     - 13.34 mA
+     - the whole tail plus one side's RF current
+   * - Header, vdd, the tail bus and straps, the vss return
+     - 15.05 mA
+     - the stage current plus both sides' RF current
+   * - RF, its heads and the input buses
+     - 1.71 mA a side
+     - the source common mode 0.5 V off
+   * - One controlled tail unit (ng = 10)
+     - 3.14 mA
+     - 1.44 mA plus half of both sides' RF current
+   * - One fixed tail unit (ng = 10)
+     - 0.73 mA
+     - on vbn, so it does not follow the source
+
+A current shared by a row of devices is split evenly, so a pair unit carries
+13.34 / 32 = 0.417 mA and each of its two drain strips 0.208 mA. The o1 buses
+are fed by the RL1 drops, two a side, and the worst bus section is the one
+beyond the outermost drop of its side, which feeds 7 units (2.92 mA).
+
+Paths
+-----
+
+Margin is the limit divided by the density. Where two metals run in parallel
+with a via every 0.49 um, the table gives the pair's combined capacity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Layer
+     - Current (mA)
+     - Drawn
+     - Density
+     - Margin
+   * - Pair drain strip, below its widening
+     - Metal1
+     - 0.125
+     - 0.16 um
+     - 0.78 mA/um
+     - 1.28
+   * - Pair drain strip, top 2 um
+     - Metal1
+     - 0.208
+     - 0.28 um
+     - 0.74 mA/um
+     - 1.34
+   * - Pair drain bar
+     - Via1
+     - 0.417
+     - 3 cuts
+     - 0.139 mA/cut
+     - 2.88
+   * - Pair drain stub
+     - Metal2
+     - 0.208
+     - 0.30 um
+     - 0.69 mA/um
+     - 2.88
+   * - Pair source strip
+     - Metal2 over Metal1
+     - 0.208
+     - 0.21 um each
+     - 0.99 mA/um
+     - 2.01
+   * - o1 bus beyond the outermost drop
+     - Metal3
+     - 2.92
+     - 2.0 um
+     - 1.46 mA/um
+     - 1.37
+   * - RL1 head, each segment and each end
+     - Via1, Via2, Via3
+     - 6.67
+     - 30 cuts each
+     - 0.222 mA/cut
+     - 1.80
+   * - RL1 head, sideways from the contact bar
+     - Metal1
+     - 3.34
+     - 4.96 um
+     - 0.67 mA/um
+     - 1.49
+   * - RL1 drop to the upper o1 bus
+     - Metal4
+     - 6.67
+     - 4.5 um
+     - 1.48 mA/um
+     - 1.35
+   * - RL1 drop landing, upper bus
+     - Via3
+     - 3.34
+     - 36 cuts
+     - 0.093 mA/cut
+     - 4.32
+   * - RL1 drop to the lower o1 bus
+     - Metal4
+     - 3.34
+     - 2.5 um
+     - 1.33 mA/um
+     - 1.50
+   * - RL1 drop landing, lower bus
+     - Via3
+     - 3.34
+     - 20 cuts
+     - 0.167 mA/cut
+     - 2.40
+   * - top, RL1 head to the header
+     - Metal4
+     - 6.67
+     - 4.5 um
+     - 1.48 mA/um
+     - 1.35
+   * - Header plate, sideways to the outer RL1 finger
+     - Metal4 (Metal3 under it)
+     - 4.96
+     - 10 um
+     - 0.50 mA/um
+     - 4.03
+   * - Header strip, drain or source
+     - Metal2 over Metal1
+     - 0.157
+     - 0.21 um each
+     - 0.75 mA/um
+     - 2.68
+   * - Header source to the vdd bar
+     - Via2
+     - 0.157
+     - 8 cuts
+     - 0.020 mA/cut
+     - 20.4
+   * - vdd pin, taken from one end on Metal5 alone
+     - Metal5
+     - 15.05
+     - 14.4 um
+     - 1.05 mA/um
+     - 1.91
+   * - RF head
+     - Via1
+     - 0.853
+     - 4 cuts
+     - 0.213 mA/cut
+     - 1.88
+   * - RF near head to its drop
+     - Via3
+     - 0.853
+     - 3 cuts
+     - 0.284 mA/cut
+     - 1.41
+   * - RF drop
+     - Metal4
+     - 0.853
+     - 1.6 um
+     - 0.53 mA/um
+     - 3.75
+   * - inp and inn, pin to the RF heads
+     - Metal3
+     - 1.71
+     - 1.2 um
+     - 1.42 mA/um
+     - 1.41
+   * - Pair tail bus, a unit group to its strap
+     - Metal3
+     - 1.88
+     - 2.0 um
+     - 0.94 mA/um
+     - 2.13
+   * - Tail strap, outer pair
+     - Metal4
+     - 4.23
+     - 3.0 um
+     - 1.41 mA/um
+     - 1.42
+   * - Tail strap landing on the pair's tail bus
+     - Via3
+     - 4.23
+     - 24 cuts
+     - 0.176 mA/cut
+     - 2.27
+   * - Tail drain bus, from a strap to the controlled unit
+     - Metal3
+     - 2.30
+     - 2.0 um
+     - 1.15 mA/um
+     - 1.74
+   * - Controlled tail unit, drain strip
+     - Metal2 over Metal1
+     - 0.629
+     - 0.30 and 0.34 um
+     - 0.94 mA capacity
+     - 1.49
+   * - Controlled tail unit, drain stub
+     - Metal2
+     - 0.629
+     - 0.5 um
+     - 1.26 mA/um
+     - 1.59
+   * - Controlled tail unit, source strip
+     - Metal2 over Metal1
+     - 0.629
+     - 0.35 um each
+     - 1.05 mA capacity
+     - 1.67
+   * - Tail source to the vss bus
+     - Via2
+     - 0.629
+     - 4 cuts
+     - 0.157 mA/cut
+     - 2.54
+   * - vss pads on the tail's source bus
+     - Via3, Via4
+     - 15.05
+     - 724 cuts each
+     - 0.021 mA/cut
+     - 19.2
+   * - vss pin, taken from one end
+     - Metal5
+     - 15.05
+     - 16.95 um
+     - 0.89 mA/um
+     - 2.25
+
+The worst path is the pair's drain strip just below the point where it is
+widened, at a margin of 1.28. A strip gathers its two fingers' current along
+its 5 um towards the drain bar, so it is widened to 0.28 um only over its top
+2 um. Widened along its whole length, it would add 20 fF of wiring on each o1
+in extraction, against 8 fF for the top part alone.
+
+In all, the stage's wiring on each o1 went from 138 fF to 172 fF and on each
+input from 160 fF to 164 fF (``signoff extract
+signoff/quoterm_input_stage.toml`` on this drawing and on the drawing of
+commit ac4b0d3). On the new extraction, which also carries the header, the
+whole block's Sdd21, Sdd11, noise figure and function moved by at most
+0.03 dB from the previous extracted figures, and its bandwidth fell by at most
+0.8% (``signoff sim signoff/quoterm.toml sparam noise function --corner
+tt,ss_hot,ss_cold,ss_hot_wcs,ff_cold -j 2 --out build/wholeblock``).
+
+Notes
+-----
+
+The vdd pin is Metal5 over the header and the bar along the top edge, and the
+vss pin is the Metal5 plate over the lower tail row down to the bottom edge.
+Both are drawn to stand being taken from one end on Metal5 alone, so the
+level above may connect them anywhere along the edge.
+
+The tail's current returns through that plate only. The guard ring and the
+substrate strips tie the substrate and the dummies, and they meet vss at one
+via stack under the vss pin, so no tail current flows in them. The power-down
+buffer's nMOS sources sit on the ring, which therefore carries only the
+buffer's leakage and the header gate's charge when pd falls.
+
+Contacts are the PCells' own, and the LEF gives no rule for them, so they are
+not in the table. The gate buses, vbn, vctl, pd, header_off and the o1 pins
+carry no DC current beyond gate leakage and the CMFB's sense current.
+
+The stage is 114.26 um by 88.81 um (10,148 um²), against 116.40 um by
+73.03 um before the header and the buffer were drawn.
