@@ -219,7 +219,9 @@ Cases from the review of the revised plan
 Findings on the model
 ---------------------
 
-A review of the model, its bench and its fault raised these cases.
+A review of the model, its bench and its fault raised these cases. They are
+numbered M1 to M5 here, so that the numbers 16 to 25 stay with the review of
+the landed block below.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +232,7 @@ A review of the model, its bench and its fault raised these cases.
      - Severity
      - Fix
      - Covered by
-   * - 16
+   * - M1
      - A model whose noise parameters were read off the whole block's own
        .noise run would agree with it by construction.
      - high
@@ -242,7 +244,7 @@ A review of the model, its bench and its fault raised these cases.
        run is used only as the figure to meet.
      - model_nf row at every corner; each run's model.json names the block
        simulation behind every parameter.
-   * - 17
+   * - M2
      - The specification's high-loop-gain expression reads 0.7 dB low at
        typical (3.56 dB against 4.28 dB), so a model built on it alone would
        miss the 0.5 dB agreement.
@@ -252,7 +254,7 @@ A review of the model, its bench and its fault raised these cases.
        and prints the expression beside it (nf_expression_db).
      - model_nf row; tests of the half circuit worked by hand, at 100 C, and
        of the expression where it is exact (gm1 very large).
-   * - 18
+   * - M3
      - A slip in a circuit moves the block and its model together, so
        model_nf alone never catches it.
      - medium
@@ -260,7 +262,7 @@ A review of the model, its bench and its fault raised these cases.
        12 dB at every corner (row model_s21).
      - The planted fault stage2_load_halved (RL2 drawn at twice its width),
        which the model sees through its stage-2 block simulation.
-   * - 19
+   * - M4
      - The o2 pole fitted at 1 GHz stands for two poles (o2 and the output),
        so the model's bandwidth reads high.
      - low
@@ -268,7 +270,7 @@ A review of the model, its bench and its fault raised these cases.
        every corner and is printed beside it, unjudged. The bandwidth row is
        judged on the transistors.
      - bw_model_ghz beside bw_ghz in every model run.
-   * - 20
+   * - M5
      - The trim step's mismatch rows are taken at tt alone, while the widest
        step is at ff_cold and -20 C.
      - low
