@@ -22,7 +22,8 @@ switched, and one side then carries the whole tail. A DC-coupled source can
 also sit off the block's input level. RF is 243 ohm at bcs, so a source
 common mode 0.5 V away drives 0.5 V / (243 + 50) ohm = 1.71 mA a side through
 RF. With the source above the block's level, the CMFB moves both sides' RF
-current into the tail's controlled part. That gives the design currents below.
+current into the tail's controlled part. Both can happen at once, so one side
+must carry the whole raised tail, which gives the design currents below.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +32,8 @@ current into the tail's controlled part. That gives the design currents below.
      - Current
      - From
    * - One side: drains, RL1 and its heads, the o1 buses and the RL1 drops
-     - 13.34 mA
-     - the whole tail plus one side's RF current
+     - 15.05 mA
+     - the whole raised tail, with the pair fully switched
    * - Header, vdd, the tail bus and straps, the vss return
      - 15.05 mA
      - the stage current plus both sides' RF current
@@ -47,9 +48,19 @@ current into the tail's controlled part. That gives the design currents below.
      - on vbn, so it does not follow the source
 
 A current shared by a row of devices is split evenly, so a pair unit carries
-13.34 / 32 = 0.417 mA and each of its two drain strips 0.208 mA. The o1 buses
-are fed by the RL1 drops, two a side, and the worst bus section is the one
-beyond the outermost drop of its side, which feeds 7 units (2.92 mA).
+15.05 / 32 = 0.470 mA and each of its two drain strips 0.235 mA. The o1 buses
+are fed by the RL1 drops, two a side, and the worst section of a bus is the
+one beyond the outermost drop of its side. In the lower row the o1p bus feeds
+7 units from there (3.29 mA), and every other bus at most 6 (2.82 mA), so the
+lower row's two o1 buses are 2.2 um wide and the upper row's 2.0 um. A unit
+whose drain stubs land under a drop feeds the drop directly and is not
+counted.
+
+Each column of the pair holds one A and one B unit, one in each row, so the
+pair's tail bus and the tail straps carry the same currents whether the pair
+is balanced or fully switched. The header plate is the other way round: with
+o1p's side switched, the whole plate left of its inner RL1 finger feeds that
+finger (6.26 mA).
 
 Paths
 -----
@@ -66,90 +77,102 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
      - Drawn
      - Density
      - Margin
-   * - Pair drain strip, below its widening
+   * - Pair drain strip, below its first step
      - Metal1
-     - 0.125
+     - 0.118
      - 0.16 um
-     - 0.78 mA/um
-     - 1.28
-   * - Pair drain strip, top 2 um
+     - 0.73 mA/um
+     - 1.36
+   * - Pair drain strip, first step (2.5 to 1.25 um below the top)
      - Metal1
-     - 0.208
-     - 0.28 um
-     - 0.74 mA/um
-     - 1.34
+     - 0.176
+     - 0.24 um
+     - 0.73 mA/um
+     - 1.36
+   * - Pair drain strip, top 1.25 um
+     - Metal1
+     - 0.235
+     - 0.32 um
+     - 0.73 mA/um
+     - 1.36
    * - Pair drain bar
      - Via1
-     - 0.417
+     - 0.470
      - 3 cuts
-     - 0.139 mA/cut
-     - 2.88
+     - 0.157 mA/cut
+     - 2.55
    * - Pair drain stub
      - Metal2
-     - 0.208
+     - 0.235
      - 0.30 um
-     - 0.69 mA/um
-     - 2.88
+     - 0.78 mA/um
+     - 2.55
    * - Pair source strip
      - Metal2 over Metal1
-     - 0.208
+     - 0.235
      - 0.21 um each
-     - 0.99 mA/um
-     - 2.01
-   * - o1 bus beyond the outermost drop
+     - 1.12 mA/um
+     - 1.79
+   * - Lower o1p bus beyond its outer drop
      - Metal3
-     - 2.92
+     - 3.29
+     - 2.2 um
+     - 1.50 mA/um
+     - 1.34
+   * - Upper o1p bus beyond its outer drop
+     - Metal3
+     - 2.82
      - 2.0 um
-     - 1.46 mA/um
-     - 1.37
+     - 1.41 mA/um
+     - 1.42
    * - RL1 head, each segment and each end
      - Via1, Via2, Via3
-     - 6.67
+     - 7.53
      - 30 cuts each
-     - 0.222 mA/cut
-     - 1.80
+     - 0.251 mA/cut
+     - 1.59
    * - RL1 head, sideways from the contact bar
      - Metal1
-     - 3.34
+     - 3.76
      - 4.96 um
-     - 0.67 mA/um
-     - 1.49
+     - 0.76 mA/um
+     - 1.32
    * - RL1 drop to the upper o1 bus
      - Metal4
-     - 6.67
-     - 4.5 um
-     - 1.48 mA/um
-     - 1.35
+     - 7.53
+     - 5.0 um
+     - 1.51 mA/um
+     - 1.33
    * - RL1 drop landing, upper bus
      - Via3
-     - 3.34
-     - 36 cuts
-     - 0.093 mA/cut
-     - 4.32
+     - 3.76
+     - 40 cuts
+     - 0.094 mA/cut
+     - 4.25
    * - RL1 drop to the lower o1 bus
      - Metal4
-     - 3.34
+     - 3.76
      - 2.5 um
-     - 1.33 mA/um
-     - 1.50
+     - 1.51 mA/um
+     - 1.33
    * - RL1 drop landing, lower bus
      - Via3
-     - 3.34
+     - 3.76
      - 20 cuts
-     - 0.167 mA/cut
-     - 2.40
+     - 0.188 mA/cut
+     - 2.13
    * - top, RL1 head to the header
      - Metal4
-     - 6.67
-     - 4.5 um
-     - 1.48 mA/um
-     - 1.35
-   * - Header plate, sideways to the outer RL1 finger
+     - 7.53
+     - 5.0 um
+     - 1.51 mA/um
+     - 1.33
+   * - Header plate, sideways to an inner RL1 finger
      - Metal4 (Metal3 under it)
-     - 4.96
+     - 6.26
      - 10 um
-     - 0.50 mA/um
-     - 4.03
+     - 0.63 mA/um
+     - 3.19
    * - Header strip, drain or source
      - Metal2 over Metal1
      - 0.157
@@ -192,12 +215,12 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
      - 1.2 um
      - 1.42 mA/um
      - 1.41
-   * - Pair tail bus, a unit group to its strap
+   * - Pair tail bus, beyond an outer strap
      - Metal3
-     - 1.88
+     - 2.00
      - 2.0 um
-     - 0.94 mA/um
-     - 2.13
+     - 1.00 mA/um
+     - 2.00
    * - Tail strap, outer pair
      - Metal4
      - 4.23
@@ -253,19 +276,23 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
      - 0.89 mA/um
      - 2.25
 
-The worst path is the pair's drain strip just below the point where it is
-widened, at a margin of 1.28. A strip gathers its two fingers' current along
-its 5 um towards the drain bar, so it is widened to 0.28 um only over its top
-2 um. Widened along its whole length, it would add 20 fF of wiring on each o1
-in extraction, against 8 fF for the top part alone.
+The worst path is the Metal1 of an RL1 head, sideways from its contact bar,
+at a margin of 1.32. A pair drain strip gathers its two fingers' current along
+its 5 um towards the drain bar, so it is widened in two steps (0.24 um over
+its top 2.5 um, 0.32 um over its top 1.25 um), and each part sits at a margin
+of 1.36. In extraction these steps add 2.4 fF of wiring on each o1, where one
+0.32 um step over the top 2.5 um would add 6.5 fF and 0.32 um along the whole
+strip about 21 fF. Widening only the lower row's o1 buses saves a further
+1.6 fF on each o1 against widening all four.
 
-In all, the stage's wiring on each o1 went from 138 fF to 172 fF and on each
-input from 160 fF to 164 fF (``signoff extract
-signoff/quoterm_input_stage.toml`` on this drawing and on the drawing of
-commit ac4b0d3). On the new extraction, which also carries the header, the
-whole block's Sdd21, Sdd11, noise figure and function moved by at most
-0.03 dB from the previous extracted figures, and its bandwidth fell by at most
-0.8% (``signoff sim signoff/quoterm.toml sparam noise function --corner
+In all, the stage's wiring on o1p went from 171.5 fF to 175.9 fF, on o1n from
+172.7 fF to 177.4 fF, and on each input by at most 0.6 fF (to 163.8 fF on
+inp and 164.8 fF on inn), from ``signoff extract signoff/quoterm_input_stage.toml`` on this drawing and
+on the drawing of commit d5a9908. On the new extraction the whole block's
+Sdd21, Sdd11, noise figure and function moved by at most 0.005 dB from the
+previous extracted figures, and its bandwidth fell by at most 0.1%, with the
+worst Sdd11 still -11.355 dB at ss_hot_wcs (``signoff sim
+signoff/quoterm.toml sparam noise function --corner
 tt,ss_hot,ss_cold,ss_hot_wcs,ff_cold -j 2 --out build/wholeblock``).
 
 Notes
@@ -278,13 +305,16 @@ level above may connect them anywhere along the edge.
 
 The tail's current returns through that plate only. The guard ring and the
 substrate strips tie the substrate and the dummies, and they meet vss at one
-via stack under the vss pin, so no tail current flows in them. The power-down
-buffer's nMOS sources sit on the ring, which therefore carries only the
-buffer's leakage and the header gate's charge when pd falls.
+via stack under the vss pin, so no device current flows in them. The
+power-down buffer's nMOS sources have a rail of their own, which a 1 um
+Metal4 line joins to the vss plate down the right side of the stage. That
+line carries only the buffer's leakage and the header gate's charge when pd
+falls.
 
 Contacts are the PCells' own, and the LEF gives no rule for them, so they are
 not in the table. The gate buses, vbn, vctl, pd, header_off and the o1 pins
 carry no DC current beyond gate leakage and the CMFB's sense current.
 
-The stage is 114.26 um by 88.81 um (10,148 um²), against 116.40 um by
-73.03 um before the header and the buffer were drawn.
+The stage is 115.76 um by 89.22 um (10,328 um²). The buffer's first
+inverter (0.5 um / 2 um) made it 1.5 um wider than the previous drawing, and
+the lower row's o1 buses 0.4 um taller.

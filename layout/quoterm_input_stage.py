@@ -16,6 +16,8 @@ LOAD_W, LOAD_L = 10.0, 2.615
 FEEDBACK_W, FEEDBACK_L = 4.0, 3.885
 RESISTOR_SEGMENTS = 2
 HEADER_W, HEADER_L, HEADER_NG, HEADER_UNITS = 480.0, 0.13, 48, 4
+INVERTER_W, INVERTER_L = 0.5, 2.0
+VSS_LINE = 1.0
 
 # kit MOS PCells: finger pitch l + 0.38, strips 0.07 in from the active edge
 FINGER_SPACE = 0.38
@@ -39,14 +41,16 @@ STRAP = 1.0
 STRAP_SPACE = 0.5
 
 # metal sized for the worst DC current (doc/input_stage_currents.rst)
-O1_BUS = 2.0
-LOAD_DROP = 4.5
+# The lower row's o1p bus feeds 7 units beyond its RL1 drop, one more than any
+# upper bus. Both lower buses are widened, so o1p and o1n keep equal loads.
+O1_BUS = {"upper": 2.0, "lower": 2.2}
+LOAD_DROP = 5.0
 LOWER_DROP = 2.5
 FEEDBACK_DROP = 1.6
 TAIL_STRAP = 3.0
 VDD_BAR = 3.9
-PAIR_DRAIN_STRIP = 0.28
-PAIR_DRAIN_WIDENED = 2.0
+# pair drain strip steps: width, length down from the top of the fingers
+PAIR_DRAIN_STEPS = ((0.24, 2.5), (0.32, 1.25))
 TAIL_DRAIN_STRIP = 0.34
 TAIL_SOURCE_STRIP = 0.35
 TAIL_DRAIN_STUB = 0.5
@@ -168,7 +172,7 @@ def gate_strap(half, x, l, ng, bar_x, base):
     half.rect(METAL1, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
 
 
-def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, widened=None, drain_metal2=False,
+def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, drain_steps=None, drain_metal2=False,
         source_strip=0.21, drain_stub=0.3, dummy=False):
     """One nmos PCell with its gate strap, drain bar and stubs to the buses (local y)."""
     device = pcell("nmos", w=um(w), l=um(l), ng=str(ng))
@@ -186,7 +190,8 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, widened=Non
 
     # drain bar
     bar = (top_of_fingers + 0.55, top_of_fingers + 0.95)
-    widen = (drain_strip - STRIP_W) / 2
+    steps = drain_steps or ((drain_strip, w / ng),)
+    widen = (max(width for width, _ in steps) - STRIP_W) / 2
     first, last = (strips[0], strips[-1]) if dummy else (drains[0] - widen, drains[-1] + widen)
     half.rect(METAL1, first, bar[0], last + STRIP_W, bar[1])
 
@@ -199,11 +204,12 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, drain_strip=STRIP_W, widened=Non
         half.rect(METAL1, middle - 0.2, 0.2, middle + 0.2, GATE_BAR[0] + 0.05)
         return
 
-    # A drain strip gathers its fingers' current towards the bar, so only its top
-    # part is widened, which keeps the extra drain-to-source capacitance small.
+    # A drain strip gathers its fingers' current towards the bar, so it widens in
+    # steps towards the top, which keeps the extra drain-to-source capacitance small.
     for strip in drains:
-        low = base if widened is None else top_of_fingers - widened
-        half.rect(METAL1, strip - widen, low, strip + STRIP_W + widen, bar[0] + 0.05)
+        for width, length in steps:
+            grow = (width - STRIP_W) / 2
+            half.rect(METAL1, strip - grow, top_of_fingers - length, strip + STRIP_W + grow, bar[0] + 0.05)
         if drain_metal2:
             half.vias(VIA1, strip - widen, base + 0.24, strip + STRIP_W + widen, top_of_fingers - 0.24, margin_x=0.01)
             half.rect(METAL2, strip - 0.07, base + 0.2, strip + STRIP_W + 0.07, bar[1])
@@ -252,20 +258,20 @@ finger = PAIR_W / PAIR_NG
 gates, drains = {"A": "inp", "B": "inn"}, {"A": "o1n", "B": "o1p"}
 
 # Each half puts its own side's gate and drain bus nearest, so both sides see the same stub lengths.
-pair_drains = drain_stack(finger, [O1_BUS, O1_BUS])
+pair_drains = {name: drain_stack(finger, [width, width]) for name, width in O1_BUS.items()}
 halves = {"upper": (Half(0.0, 1), upper_row, ("inp", "inn"), ("o1n", "o1p")),
           "lower": (Half(0.0, -1), lower_row, ("inn", "inp"), ("o1p", "o1n"))}
 gate_y, drain_y = {}, {}
 for name, (half, row, gate_order, drain_order) in halves.items():
     gate_y[name] = dict(zip(gate_order, (NEAR_GATE, FAR_GATE)))
-    drain_y[name] = dict(zip(drain_order, pair_drains))
+    drain_y[name] = dict(zip(drain_order, pair_drains[name]))
     for index, kind in enumerate(row):
         x = index * PAIR_PITCH
         if kind == "D":
             mos(half, x, PAIR_W, PAIR_L, PAIR_NG, None, None, dummy=True)
         else:
             mos(half, x, PAIR_W, PAIR_L, PAIR_NG, drain_y[name][drains[kind]], gate_y[name][gates[kind]],
-                drain_strip=PAIR_DRAIN_STRIP, widened=PAIR_DRAIN_WIDENED)
+                drain_steps=PAIR_DRAIN_STEPS)
 
 # tail rows: the controlled units in the middle of both rows
 assert abs(TAIL_FIXED_W / TAIL_FIXED_NG - finger) < 1e-9 and abs(TAIL_CONTROLLED_W / TAIL_CONTROLLED_NG - finger) < 1e-9
@@ -280,7 +286,7 @@ tail_width = sum(widths[kind] for kind in tail_row) + TAIL_GAP * (len(tail_row) 
 
 tail_drains = drain_stack(finger, [WIDE_BUS])
 # The wide gap keeps the tail bus from loading the nearer o1 bus more than the other.
-tail_middle = -(pair_drains[-1][1] + GROUP_SPACE + tail_drains[-1][1])
+tail_middle = -(pair_drains["lower"][-1][1] + GROUP_SPACE + tail_drains[-1][1])
 tail_halves = [Half(tail_middle, 1), Half(tail_middle, -1)]
 tail_gates = {"vbn": NEAR_GATE, "vctl": FAR_GATE}
 for half in tail_halves:
@@ -332,7 +338,7 @@ resistors = [("dummy", None)] + half_row + half_row[::-1] + [("dummy", None)]
 assert len(half_row) == 2 * RESISTOR_SEGMENTS
 sizes = {"RL": (load_w, LOAD_L), "RF": (feedback_w, FEEDBACK_L), "dummy": (DUMMY_RESISTOR_W, FEEDBACK_L)}
 row_width = sum(sizes[kind][0] for kind, _ in resistors) + RESISTOR_GAP * (len(resistors) - 1)
-resistor_y = pair_drains[-1][1] + 1.3
+resistor_y = pair_drains["upper"][-1][1] + 1.3
 tallest = max(length for _, length in sizes.values())
 channel = resistor_y + tallest + 0.43 + 0.7
 resistor_buses = {}
@@ -453,8 +459,9 @@ buffer_x = header_right + 1.2
 inverter_x = buffer_x + 3.14
 driver_p = pcell("pmos", w="8u", l="0.13u", ng="4")
 driver_n = pcell("nmos", w="4u", l="0.13u", ng="2")
-input_p = pcell("pmos", w="1u", l="0.5u", ng="1")
-input_n = pcell("nmos", w="1u", l="0.5u", ng="1")
+input_p = pcell("pmos", w=um(INVERTER_W), l=um(INVERTER_L), ng="1")
+input_n = pcell("nmos", w=um(INVERTER_W), l=um(INVERTER_L), ng="1")
+inverter_pitch = INVERTER_L + FINGER_SPACE
 pmos_y, nmos_y = header_y + 6.0, header_y + 0.5
 for cell, x, y in ((driver_p, buffer_x, pmos_y), (driver_n, buffer_x, nmos_y), (input_p, inverter_x, pmos_y), (input_n, inverter_x, nmos_y)):
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
@@ -487,7 +494,7 @@ for k in range(4):
 rect(GATPOLY, buffer_x + GATE_INSET, drive_gate[0], buffer_x + 2.7, drive_gate[1])
 rect(CONT, buffer_x + 2.4, drive_gate[0] + 0.07, buffer_x + 2.56, drive_gate[0] + 0.23)
 rect(METAL1, buffer_x + 2.33, drive_gate[0], inverter_x + 0.3, drive_gate[1])
-pd_n_left, pd_n_right = strip_at(inverter_x, 0, 0.88)
+pd_n_left, pd_n_right = strip_at(inverter_x, 0, inverter_pitch)
 vias(VIA1, pd_n_left, drive_gate[0], pd_n_right, drive_gate[1], margin_x=0.01, margin_y=0.055)
 for y0, y1 in ((pmos_y, pmos_y + 1.0), (nmos_y, nmos_y + 1.0)):
     rect(METAL1, pd_n_left, y0, pd_n_right, y1)
@@ -496,14 +503,14 @@ rect(METAL2, pd_n_left, nmos_y, pd_n_right, pmos_y + 1.0)
 
 # input gate, fed from the pd pin
 pd_y = (header_y + 4.7, header_y + 5.0)
-rect(GATPOLY, inverter_x + 0.34, nmos_y + 1.1, inverter_x + 0.84, pmos_y - 0.1)
+rect(GATPOLY, inverter_x + 0.34, nmos_y + INVERTER_W + 0.1, inverter_x + 0.84, pmos_y - 0.1)
 rect(CONT, inverter_x + 0.51, pd_y[0] + 0.07, inverter_x + 0.67, pd_y[0] + 0.23)
 rect(METAL1, inverter_x + 0.44, pd_y[0], inverter_x + 1.75, pd_y[1])
 pd_pad = (inverter_x + 1.4, pd_y[0] - 0.1, inverter_x + 1.75, pd_y[1] + 0.1)
 stack(METAL1, METAL3, *pd_pad)
 
-# buffer sources: PMOS up to the vdd bar, NMOS down to the ring
-for x0, k, pitch, height in ((buffer_x, 0, 0.51, 2.0), (buffer_x, 2, 0.51, 2.0), (buffer_x, 4, 0.51, 2.0), (inverter_x, 1, 0.88, 1.0)):
+# buffer sources: PMOS up to the vdd bar, NMOS down to a rail of their own
+for x0, k, pitch, height in ((buffer_x, 0, 0.51, 2.0), (buffer_x, 2, 0.51, 2.0), (buffer_x, 4, 0.51, 2.0), (inverter_x, 1, inverter_pitch, 1.0)):
     left, right = strip_at(x0, k, pitch)
     rect(METAL1, left, pmos_y, right, pmos_y + height)
     vias(VIA1, left, pmos_y + 0.2, right, pmos_y + height - 0.2, margin_x=0.01)
@@ -511,12 +518,12 @@ for x0, k, pitch, height in ((buffer_x, 0, 0.51, 2.0), (buffer_x, 2, 0.51, 2.0),
     vias(VIA1, left, tap_y, right, tap_y + 1.0, margin_x=0.01, margin_y=0.1)
     vias(VIA2, left, vdd_bar[0], right, vdd_bar[1], margin_x=0.01)
 buffer_ground = (header_y - 0.15, header_y + 0.15)
-for x0, k, pitch in ((buffer_x, 0, 0.51), (buffer_x, 2, 0.51), (inverter_x, 1, 0.88)):
+for x0, k, pitch in ((buffer_x, 0, 0.51), (buffer_x, 2, 0.51), (inverter_x, 1, inverter_pitch)):
     left, right = strip_at(x0, k, pitch)
     rect(METAL1, left + 0.025, buffer_ground[0], right - 0.025, nmos_y + 0.1)
 
 # n-well: header, buffer PMOS and the tap along their top
-buffer_right = inverter_x + device_width(0.5, 1)
+buffer_right = inverter_x + device_width(INVERTER_L, 1)
 tap_right = buffer_right + 0.4
 rect(NWELL, header_left - 0.64, header_y - 0.31, buffer_x - 0.6, tap_y + 1.24)
 rect(NWELL, buffer_x - 0.6, pmos_y - 0.31, tap_right + 0.24, tap_y + 1.24)
@@ -527,7 +534,6 @@ top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(header_left 
 ring_inner_x = (bus_left - 1.9, max(bus_right + 1.9, tap_right + 1.5))
 ring_x = (ring_inner_x[0] - 1.0, ring_inner_x[1] + 1.0)
 ring_y = (tail_middle - tail_drains[0][1] - 2.0, tap_y + 1.24 + 1.2)
-rect(METAL1, buffer_x, buffer_ground[0], ring_x[1] - 0.5, buffer_ground[1])
 for middle_y in (0.0, tail_middle):
     substrate_strip(middle_y, ring_inner_x[0] + 0.5, ring_inner_x[1] - 0.5)
 ring_w = snap(ring_x[1] - ring_x[0])
@@ -564,8 +570,16 @@ gaps = sorted([bus_left, bus_right] + [centre + sign * (TAIL_STRAP / 2 + 0.5) fo
 for x0, x1 in zip(gaps[0::2], gaps[1::2]):
     stack(METAL3, METAL5, x0, vss_box.bottom, x1, vss_box.top)
 rect(METAL5, ring_x[0], edge_bottom, ring_x[1], vss_box.top)
-# The ring joins vss at this one point under the pin, so no tail current flows in it.
+# The ring joins vss at this one point under the pin, so no device current flows in it.
 stack(METAL1, METAL5, centre_x - 2.0, edge_bottom + 0.08, centre_x + 2.0, ring_y[0] - 0.08)
+
+# buffer ground line to the vss plate
+line_x = (buffer_right + 0.4, buffer_right + 0.4 + VSS_LINE)
+line_pad = (line_x[0], header_y - 0.4, line_x[1], header_y + 0.6)
+rect(METAL1, buffer_x, buffer_ground[0], line_x[1], buffer_ground[1])
+stack(METAL1, METAL4, *line_pad)
+rect(METAL4, line_x[0], vss_box.bottom, line_x[1], line_pad[3])
+vias(VIA4, line_x[0], vss_box.bottom, line_x[1], vss_box.top)
 
 # straps: inp and inn join their gate buses to the channel
 for right, net in ((False, "inp"), (True, "inn")):

@@ -99,8 +99,8 @@ XMTC tail vctl vss vss sg13_lv_nmos w=100u l=0.5u ng=20
 * power-down buffer
 * The long first inverter keeps its crowbar current small with pd at 0.3 or
 * 0.7 vdd. The second drives the header's 2.5 pF gate in a few ns.
-XPDN pd_n pd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-XPDP pd_n pd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+XPDN pd_n pd vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XHDN header_off pd_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XHDP header_off pd_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 .ends quoterm_input_stage
