@@ -62,7 +62,11 @@ XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFFA a pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 XOFFN vbn pd_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XOFFC vbc pd_on vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; about 15 ohm, beside XRI's 660
-XOFFB b pd_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* The mirrors' pull-up takes a gate of its own from pd_on, because pd_n sags
+* 0.17 V at ff, 1.26 V, 100 C with pd at 0.3 vdd, enough to leak into b.
+XPCN pd_off pd_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPCP pd_off pd_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFB b pd_off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * wire loads
 XCW1 vbn vss cparasitic c=50f

@@ -12,7 +12,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/crossings/quoterm_crossings.toml"
-BENCHES = ["function", "sparam", "noise", "stability", "startup", "trim_steps"]
+BENCHES = ["function", "sparam", "noise", "stability", "startup", "trim_steps", "powerdown"]
 OUT = "build/crossings"
 
 
