@@ -126,12 +126,15 @@ end
 * figures
 * Each code up moves the offset down, so a step is counted as the fall from
 * one code to the next and a reversed step reads negative.
+* The code is centred: the untrimmed zero lies halfway between codes 15 and
+* 16, and each range is measured from that midpoint (15.5 steps either way).
 let step_mv = offset_mv[0,30] - offset_mv[1,31]
 let step_min_mv = minimum(step_mv)
 let step_max_mv = maximum(step_mv)
 let step_up_mv = offset_mv[17] - offset_mv[16]
-let range_low_mv = offset_mv[0] - offset_mv[16]
-let range_high_mv = offset_mv[31] - offset_mv[16]
+let midpoint_mv = (offset_mv[15] + offset_mv[16]) / 2
+let range_low_mv = offset_mv[0] - midpoint_mv
+let range_high_mv = offset_mv[31] - midpoint_mv
 print dc_gain step_up_mv step_min_mv step_max_mv range_low_mv range_high_mv
 
 * offset per code

@@ -25,62 +25,60 @@ XBUF4N bit4 bit4_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XBUF4P bit4 bit4_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * unit sources
-* 8 um / 2 um at gm/Id 9: 0.9% sigma a unit, and Vdsat 0.18 V under the
-* legs' 0.29 V at ss_cold
-XU0_01 leg0 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU1_01 leg1 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU1_02 leg1 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU2_01 leg2 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU2_02 leg2 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU2_03 leg2 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU2_04 leg2 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_01 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_02 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_03 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_04 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_05 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_06 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_07 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU3_08 leg3 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_01 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_02 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_03 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_04 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_05 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_06 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_07 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_08 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_09 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_10 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_11 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_12 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_13 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_14 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_15 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XU4_16 leg4 unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XUF leg_fixed unit vss vss sg13_lv_nmos w=8u l=2u ng=2
+* 24 um / 4 um at gm/Id 10: 0.4% sigma a unit, so the MSB step's own sigma is
+* 2.3%, and Vdsat 0.24 V under the legs' 0.29 V at ss_hot, 100 C
+XU0_01 leg0 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU1_01 leg1 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU1_02 leg1 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU2_01 leg2 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU2_02 leg2 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU2_03 leg2 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU2_04 leg2 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_01 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_02 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_03 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_04 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_05 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_06 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_07 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU3_08 leg3 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_01 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_02 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_03 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_04 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_05 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_06 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_07 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_08 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_09 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_10 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_11 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_12 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_13 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_14 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_15 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XU4_16 leg4 unit vss vss sg13_lv_nmos w=24u l=4u ng=6
 
 * steering switches
-* A high bit sends its units to o2p and moves the offset down. At code 16 the
-* MSB's 16 units on o2p balance bits 0 to 3 and the fixed unit on o2n.
-* One 0.5 um finger a unit keeps the legs near 0.4 V and adds little to o2.
+* A high bit sends its units to o2p and moves the offset down. The 31 units
+* split 16 against 15 at codes 15 and 16, so the untrimmed zero lies halfway
+* between them. One 0.5 um finger a unit keeps the legs near 0.4 V and adds
+* little to o2.
 XSP0 o2p bit0 leg0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSN0 o2n bit0_n leg0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XSP1 o2p bit1 leg1 vss sg13_lv_nmos w=1u l=0.13u ng=2
-XSN1 o2n bit1_n leg1 vss sg13_lv_nmos w=1u l=0.13u ng=2
 XSP2 o2p bit2 leg2 vss sg13_lv_nmos w=2u l=0.13u ng=4
-XSN2 o2n bit2_n leg2 vss sg13_lv_nmos w=2u l=0.13u ng=4
 XSP3 o2p bit3 leg3 vss sg13_lv_nmos w=4u l=0.13u ng=8
-XSN3 o2n bit3_n leg3 vss sg13_lv_nmos w=4u l=0.13u ng=8
 XSP4 o2p bit4 leg4 vss sg13_lv_nmos w=8u l=0.13u ng=16
+XSN0 o2n bit0_n leg0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XSN1 o2n bit1_n leg1 vss sg13_lv_nmos w=1u l=0.13u ng=2
+XSN2 o2n bit2_n leg2 vss sg13_lv_nmos w=2u l=0.13u ng=4
+XSN3 o2n bit3_n leg3 vss sg13_lv_nmos w=4u l=0.13u ng=8
 XSN4 o2n bit4_n leg4 vss sg13_lv_nmos w=8u l=0.13u ng=16
-* fixed unit, always on o2n, with an off twin on o2p
-XSPF o2p vss leg_fixed vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XSNF o2n vdd leg_fixed vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * common-mode return
 * 2 Iu per instance, 8 a side. L = 0.5 um keeps Vdsat near 0.2 V inside
 * RL2's drop. Longer devices gained under 0.1 dB and cost up to 8% of bandwidth.
+* The 32 Iu are one more than the units sink, which lifts o2 by about 3 mV.
 XPSP1 o2p pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 XPSP2 o2p pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 XPSP3 o2p pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
@@ -98,41 +96,80 @@ XPSN6 o2n pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 XPSN7 o2n pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 XPSN8 o2n pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
 XPSD pgate pgate vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
-XNSD1 pgate unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XNSD2 pgate unit vss vss sg13_lv_nmos w=8u l=2u ng=2
+XNSD1 pgate unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XNSD2 pgate unit vss vss sg13_lv_nmos w=24u l=4u ng=6
 
-* unit reference
-* The step 2 Iu/(A1 gm2) must hold over temperature and corners. One pair at
-* L = 0.5 um, on a tracked tail, loses gm/Id about as fast as A1 gm2 does. Its
-* drive is half tracked and half from the pin: a tracked drive alone made the
-* step rise 7% at 100 C, and a constant one made it fall 4% there and move 5%
-* with the resistor corners.
-XRT vdd gate_high vss rppd w=1u l=13.5u ; 3.6 kohm sets the gates near 0.8 V
-XRA gate_high gate_low vss rppd w=2u l=2.39u ; 340 ohm, 37 mV, sets 1.1 mV steps at typical
-XMA gate_low vbn vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half bias unit, tracked
-XMAC gate_low vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; half of the pin's 100 uA
+* drive
+* The step 2 Iu/(A1 gm2) must hold over temperature and corners. At ss the
+* short signal pairs gain gm/Id where the long reference pair does not, so the
+* drive follows the MOS corner: it is a fixed fraction of a diode's Vgs, which
+* carries Vt. A current drive (half tracked, half from the pin) left the step
+* 12% low at ss.
+XNB1 drive_bias vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1 ; four half pin units, 200 uA from vbc
+XNB2 drive_bias vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+XNB3 drive_bias vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+XNB4 drive_bias vbc vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+XPB1 drive_bias drive_bias vdd vdd sg13_lv_pmos w=20u l=1u ng=4 ; four diodes share the 200 uA
+XPB2 drive_bias drive_bias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XPB3 drive_bias drive_bias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XPB4 drive_bias drive_bias vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+XPA1 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ; five quarter copies, 125 uA into the diode
+XPA2 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XPA3 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XPA4 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XPA5 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+* 12 um / 1 um at 107 uA: Vgs 0.49 V at gm/Id 8, 45 mV higher at ss
+XMG1 gate_high gate_high drive_source vss sg13_lv_nmos w=12u l=1u ng=2
+XRS drive_source vss vss rppd w=2u l=12u ; 1.6 kohm lifts the gates 0.21 V, so the tail keeps 0.15 V over Vdsat at ss_hot
+* The upper leg is 600 ohm of rsil and 400 ohm of rppd. The rsil's 3100 ppm/K
+* against the rppd's 170 makes the drive's fraction grow with temperature and
+* offsets the diode's falling Vgs. The kit models no mismatch for rsil.
+XRAS gate_high drive_mid vss rsil w=1u l=85u
+XRA drive_mid gate_low vss rppd w=2u l=2.94u ; sets 1.1 mV steps at typical
+XRB gate_low drive_source vss rppd w=1u l=69u ; 18 kohm: the pair sees 26 mV of the diode's 0.49 V
 
-* replica pair
-* 40 um / 0.5 um at 124 and 73 uA sits at gm/Id 15 to 18, near the signal
-* pairs. Its 1.2 mV offset sigma is 3% of the 35 mV input.
-XMRL drain_left gate_high ref_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
-XMRR drain_right gate_low ref_tail vss sg13_lv_nmos w=40u l=0.5u ng=8
-XMRT ref_tail vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=4 ; two bias units, 200 uA
+* pair
+* Four instances of 80 um / 1 um a side at 134 and 74 uA sit at gm/Id 23. The
+* 0.31 mV offset sigma is 1.2% of the drive, where 40 um / 0.5 um gave 3%.
+XMRL1 drain_left gate_high ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRL2 drain_left gate_high ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRL3 drain_left gate_high ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRL4 drain_left gate_high ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRR1 drain_right gate_low ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRR2 drain_right gate_low ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRR3 drain_right gate_low ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRR4 drain_right gate_low ref_tail vss sg13_lv_nmos w=80u l=1u ng=16
+XMRT1 ref_tail vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ; two bias units, 200 uA, as two instances to average the length draw
+XMRT2 ref_tail vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * difference current
-* Both pair drains sit on PMOS diodes, so the pair's Vds stays matched.
-* 80 um / 1 um: Vsg 0.54 V leaves the pair 0.2 V at ss_hot, 0.25 mV sigma.
-XPL drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPLO unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPR drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPRO mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-* 10 um / 2 um holds its diode within 0.1 V of the unit gate
-XNR mirror_right mirror_right vss vss sg13_lv_nmos w=10u l=2u ng=2
-XNRO unit mirror_right vss vss sg13_lv_nmos w=10u l=2u ng=2
+* Both pair drains sit on PMOS diodes, so the pair's Vds stays matched. Four
+* instances of 80 um / 1 um a device leave the pair 0.26 V at ss_cold, 100 C,
+* and average the 2 nm length draw, 0.2% of current an instance.
+XPL1 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPL2 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPL3 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPL4 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPLO1 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPLO2 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPLO3 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPLO4 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPR1 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPR2 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPR3 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPR4 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPRO1 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPRO2 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPRO3 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+XPRO4 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+* 20 um / 4 um, two instances: 0.4% sigma, diode within 0.04 V of the unit gate
+XNR1 mirror_right mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4
+XNR2 mirror_right mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4
+XNRO1 unit mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4
+XNRO2 unit mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4
 * two units take the difference, 2 Iu
-XUD1 unit unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-XUD2 unit unit vss vss sg13_lv_nmos w=8u l=2u ng=2
-
+XUD1 unit unit vss vss sg13_lv_nmos w=24u l=4u ng=6
+XUD2 unit unit vss vss sg13_lv_nmos w=24u l=4u ng=6
 * decoupling
 * 0.6 pF each keeps reference noise off o2 at the end codes
 XCU unit vss cap_cmim w=20u l=20u
@@ -144,3 +181,4 @@ XCW2 o2n vss cparasitic c=10f
 XCW3 unit vss cparasitic c=20f
 XCW4 pgate vss cparasitic c=10f
 .ends quoterm_trim_dac
+
