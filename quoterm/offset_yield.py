@@ -24,7 +24,9 @@ SEEDS = 1000
 SEED = 1
 
 BITS = 5
-MIDDLE = 16
+# offset_pairs measures every share at code 16. The code is centred, so that
+# offset lies half a step below the untrimmed midpoint between codes 15 and 16.
+SHARE_CODE = 16
 TEMPERATURES = {"": 27, "_cold": -20, "_hot": 100}
 TRIM = ""
 HELD = ("_cold", "_hot")
@@ -167,8 +169,8 @@ def draw(blocks, seeds=SEEDS, seed=SEED):
 
 
 def offset_at(offset, step, code):
-    """Input-referred offset in mV at a code, linear in the code about the middle code."""
-    return offset - (code - MIDDLE) * step
+    """Input-referred offset in mV at a code, linear in the code about the code the shares were measured at."""
+    return offset - (code - SHARE_CODE) * step
 
 
 def trim_code(offset_of):
@@ -269,7 +271,7 @@ def revision():
 
 def seed_words(result):
     held = ", ".join(f"{result[f'offset_mv{suffix}']:+.3f} mV at {TEMPERATURES[suffix]} C" for suffix in HELD)
-    return (f"seed {result['seed']}: {result['vos_mv']:+.3f} mV untrimmed, code {result['code']}, "
+    return (f"seed {result['seed']}: {result['vos_mv']:+.3f} mV at code 16, code {result['code']}, "
             f"{result[f'offset_mv{TRIM}']:+.3f} mV at 27 C, {held}")
 
 
@@ -327,15 +329,16 @@ def main():
 
     command = " ".join(["python3 -m quoterm.offset_yield"] + sys.argv[1:])
     print(f"offset_yield: {SEEDS} seeds a corner, offset linear in the code: "
-          f"offset(code, T) = vos(T) - (code - {MIDDLE}) step(T)")
+          f"offset(code, T) = vos(T) - (code - {SHARE_CODE}) step(T)")
     report = ["# Offset trim yield", "",
               f"The offset_pairs bench splits each of {SAMPLES} mismatch samples a corner into the shares of "
               "stage 1, stage 2, the trim DAC at code 16 and the output stage in the pin-referred offset, at 27, "
               "-20 and 100 C, and measures the trim step there. Each block's shares are drawn from a normal "
               "distribution with the samples' mean and covariance across the three temperatures, the blocks "
               "independently of each other and the DAC's offset together with the step. "
-              f"The model is linear in the code, offset(code, T) = vos(T) - (code - {MIDDLE}) step(T), so the "
-              "DAC's differential nonlinearity is left out. "
+              f"The model is linear in the code, offset(code, T) = vos(T) - (code - {SHARE_CODE}) step(T), so the "
+              "DAC's differential nonlinearity is left out. The code is centred, so vos(T) at code 16 lies half a "
+              "step below the untrimmed offset midway between codes 15 and 16. "
               f"Each of {SEEDS} seeds is trimmed at 27 C by the trim bench's search (successive approximation, "
               "then the two neighbours), and the code is held at -20 and 100 C. A seed passes when it meets the "
               "limits of the trimmed_offset and trimmed_drift rows. The shares of the samples at each corner are in "

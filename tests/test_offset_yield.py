@@ -38,6 +38,22 @@ def test_trim_holds_at_the_ends():
     assert offset_yield.trim_code(linear(-40.0, 1.0)) == 0
 
 
+def test_centred_zero_lies_between_15_and_16():
+    # no offset at the midpoint leaves -0.5 mV at code 16 and +0.5 mV at code 15 with 1 mV steps
+    assert offset_yield.offset_at(-0.5, 1.0, 15) == pytest.approx(0.5)
+    # +0.1 mV at the midpoint: 16 leaves -0.4 mV and wins over 15 at +0.6 mV
+    assert offset_yield.trim_code(linear(-0.4, 1.0)) == 16
+    # -0.1 mV at the midpoint: 15 leaves +0.4 mV
+    assert offset_yield.trim_code(linear(-0.6, 1.0)) == 15
+
+
+def test_range_end_reaches_16_mv_with_the_least_step():
+    # +16 mV at the midpoint with 1.032 mV steps is 15.484 mV at code 16 and trims to code 31
+    code = offset_yield.trim_code(linear(16 - 0.5 * 1.032, 1.032))
+    assert code == 31
+    assert abs(offset_yield.offset_at(16 - 0.5 * 1.032, 1.032, code)) < 0.5 * 1.032
+
+
 def test_step_slip_moves_the_code():
     # a step taken twice too large lands on 18, which leaves the real 1 mV steps at +1.4 mV
     code = offset_yield.trim_code(linear(3.4, 2.0))
