@@ -38,8 +38,10 @@ clp outp 0 100f
 cln outn 0 100f
 
 .control
-* One file a step, two whole periods after 20 ns of settling, on a 20 ps grid
-foreach amplitude 2m 10m 30m 50m 70m 90m 110m 140m 180m
+* One file a step, two whole periods after 20 ns of settling, on a 20 ps grid.
+* The steps lie 5 mV apart where the gain falls through 1 dB, because the
+* point is interpolated between two steps and a 10 to 30 mV gap read it 2 dB low.
+foreach amplitude 2m 10m 15m 20m 25m 30m 40m 60m 90m 140m
   alterparam amp = $amplitude
   reset
   tran 20p 40n 20n 20p

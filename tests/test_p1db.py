@@ -57,3 +57,33 @@ def test_cut_step_fails(tmp_path):
     path.write_text(" 0.0 0.0 0.0 0.0\n 1e-11 0.1 1e-11\n")
     with pytest.raises(p1db_post.MeasurementError):
         p1db_post.read_step(path)
+
+
+def bench_amplitudes():
+    """The source amplitudes, in volts, that the p1db bench steps through."""
+    import pathlib
+    import re
+    deck = (pathlib.Path(__file__).resolve().parent.parent / "benches" / "p1db.sp").read_text()
+    line = re.search(r"(?m)^foreach amplitude (.+)$", deck).group(1)
+    return [float(step.rstrip("m")) / 1000 for step in line.split()]
+
+
+def tanh_points(amplitudes, gain=5.0, knee=0.04):
+    inputs, outputs = [], []
+    for amplitude in amplitudes:
+        time = np.linspace(0, 2 / FREQUENCY, 2001)
+        vin = 1.2 * amplitude * np.sin(2 * np.pi * FREQUENCY * time)
+        vout = gain * knee * np.tanh(vin / knee)
+        inputs.append(p1db_post.fundamental(time, vin))
+        outputs.append(p1db_post.fundamental(time, vout))
+    return inputs, outputs
+
+
+def test_bench_steps_find_the_point_of_a_soft_limiter():
+    # A tanh limiter compresses about as fast as the block does; the bench's own
+    # steps must land within 0.25 dB of a fine sweep.
+    fine, _ = p1db_post.compression_point(*tanh_points(np.linspace(0.001, 0.1, 400)))
+    coarse, _ = p1db_post.compression_point(*tanh_points(bench_amplitudes()))
+    source = fine / (5.0 * 10 ** (-1 / 20)) / 1.2
+    assert 0.012 <= source <= 0.035
+    assert abs(p1db_post.dbm(coarse) - p1db_post.dbm(fine)) < 0.25

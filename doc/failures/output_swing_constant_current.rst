@@ -73,17 +73,40 @@ not a simulation).
 
 Fix
 ---
-The tail grows to 66 units (6.8 mA), and a PMOS copy of one bias unit returns
-0.61 mA a side from vdd around the back-termination. The back-termination
-then carries the same 2.8 mA as before, so the output common mode holds. An
-18.5 ohm degeneration on split tails and 12 instances of M3 set the gain. The
-last column is this design. The p1db bench reads -11.70 dBm, and power is
-24.75 mW against the 25 mW budget. It costs 0.8 dB of function margin at
-ss_cold. The least mu falls to 1.22, mostly because the bleed's 1 kohm output
-resistance sits beside the back-termination. At the 30 mV step the gain
-stage now takes 0.33 dB of the compression against 0.98 dB in M3, so o2 is
-the next limit.
+Two things were wrong, and the second hid the first attempt's success.
 
-Note that the bench's amplitude steps jump from 10 mV (0.29 dB of
-compression today) to 30 mV (2.5 dB), and the reading is interpolated between
-the two. That is why it sits 1.4 to 2.5 dB under the fine steps.
+The bench's amplitude steps jumped from 10 mV (0.29 dB of compression) to
+30 mV (2.5 dB), and the point was interpolated between the two, so it read
+1.4 to 2.5 dB low. On a tanh limiter whose point falls where the block's does
+that grid reads 1.6 dB low (tests/test_p1db.py). The steps are now 2, 10, 15,
+20, 25, 30, 40, 60, 90 and 140 mV, which read the same limiter within 0.04 dB.
+
+With the bench reading true, attempt 1 meets the row at constant current.
+The third column of the table (66 units and a PMOS bleed) is not kept: it
+cost 1.55 mW, 0.8 dB of function margin at ss_cold and a least mu of 1.22,
+for a row that gates nothing. The output stage is attempt 1 with the tail
+trimmed to 53 units (5.3 mA), which puts the output common mode back at
+0.99 V at ss_hot. After the DAC's reference change, on the schematic unless
+marked:
+
++---------------------------+-------------------------------+
+| p1db, tt, extracted core  | -11.75 dBm                    |
++---------------------------+-------------------------------+
+| power_mw at tt            | 23.33                         |
++---------------------------+-------------------------------+
+| out_cm_v, ss_hot / ss_cold| 0.992 / 1.034 V               |
++---------------------------+-------------------------------+
+| Function, worst (ss_cold) | 13.53 dB                      |
++---------------------------+-------------------------------+
+| Bandwidth, worst (ss_cold)| 1.096 GHz                     |
++---------------------------+-------------------------------+
+| Sdd11, ss_hot_wcs         | -11.33 dB                     |
++---------------------------+-------------------------------+
+| Least mu                  | 1.56                          |
++---------------------------+-------------------------------+
+
+From `signoff sim signoff/quoterm.toml function sparam power --corner
+tt,ss_hot,ss_cold,ss_hot_wcs,ff_cold --schematic` and `signoff sim
+signoff/quoterm.toml p1db --corner tt`. The price is about 0.4 dB of Sdd21
+and 11% of bandwidth at every corner, because the twelve instances a side
+load o2.
