@@ -12,6 +12,7 @@ import tomllib
 import zlib
 
 import numpy as np
+from scipy.stats import beta
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "yield" / "runs"
@@ -203,6 +204,15 @@ def trim_seeds(offsets, steps):
     return results
 
 
+def lower_bound(passed, total, confidence=0.95):
+    """One-sided Clopper-Pearson lower bound on the pass fraction; 1000 of 1000 gives about 0.9970."""
+    if not 0 <= passed <= total or total < 1:
+        raise ValueError(f"{passed} passes of {total} seeds")
+    if passed == 0:
+        return 0.0
+    return float(beta.ppf(1 - confidence, passed, total - passed + 1))
+
+
 def judge(results, limits):
     """Fractions within the limits, the worst seed (largest share of its limit) and every seed that fails."""
     trimmed_limit, held_limit = limits
@@ -218,6 +228,7 @@ def judge(results, limits):
         "trimmed": sum(trimmed) / len(results),
         "held": sum(held) / len(results),
         "both": sum(one and two for one, two in zip(trimmed, held)) / len(results),
+        "both_lower": lower_bound(sum(one and two for one, two in zip(trimmed, held)), len(results)),
         "worst": max(results, key=margin),
         "failed": [result for result, one, two in zip(results, trimmed, held) if not (one and two)],
     }
@@ -285,6 +296,7 @@ def corner_table(corner, outcome, samples, offsets, limits, window):
     lines.append(f"| Seeds within +-{trimmed_limit:g} mV at 27 C | {100 * outcome['trimmed']:.1f}% |")
     lines.append(f"| Seeds within +-{held_limit:g} mV at -20 and 100 C, code held | {100 * outcome['held']:.1f}% |")
     lines.append(f"| Seeds within both | {100 * outcome['both']:.1f}% |")
+    lines.append(f"| Yield within both, one-sided 95% lower bound | {100 * outcome['both_lower']:.2f}% |")
     lines.append(f"| Worst seed | {seed_words(outcome['worst'])} |")
     for suffix, temperature in TEMPERATURES.items():
         model_sigma = float(np.std(offsets[suffix], ddof=1))
@@ -350,7 +362,8 @@ def main():
         outcome = judge(trim_seeds(offsets, steps), limits)
         gap, where = largest_gap(samples[corner])
         print(f"{corner}: {100 * outcome['trimmed']:.1f}% within {limits[0]:g} mV at 27 C, "
-              f"{100 * outcome['held']:.1f}% within {limits[1]:g} mV held, {100 * outcome['both']:.1f}% both; "
+              f"{100 * outcome['held']:.1f}% within {limits[1]:g} mV held, {100 * outcome['both']:.1f}% both "
+              f"(at least {100 * outcome['both_lower']:.2f}% at 95% confidence); "
               f"worst {seed_words(outcome['worst'])}; largest vos_sum - vos_total {1000 * gap:+.2f} uV ({where})")
         for suffix, temperature in TEMPERATURES.items():
             _, sample_sigma = spread([sample[f"vos_total_mv{suffix}"] for sample in samples[corner]])

@@ -233,3 +233,16 @@ def test_every_case_is_read_from_its_own_point_of_the_sweep():
     assert "let s_rl1n_hot = ((v(vdd) - v(s1n)) / (i(vo1n) + i(vrfp)))[3]" in steps
     assert "reset" not in steps
     assert steps.index("source blocks.sp") > steps.index("option temp = 100")
+
+
+def test_lower_bound_of_a_clean_run():
+    # (1 - p)^1000 = 0.05 gives p = 0.05^(1/1000)
+    assert offset_yield.lower_bound(1000, 1000) == pytest.approx(0.05 ** (1 / 1000), rel=1e-9)
+    assert offset_yield.lower_bound(1000, 1000) < 0.9971
+
+
+def test_lower_bound_falls_with_each_failure_and_refuses_nonsense():
+    assert offset_yield.lower_bound(990, 1000) < offset_yield.lower_bound(999, 1000) < offset_yield.lower_bound(1000, 1000)
+    assert offset_yield.lower_bound(0, 10) == 0.0
+    with pytest.raises(ValueError):
+        offset_yield.lower_bound(11, 10)
