@@ -27,7 +27,7 @@ CURRENT_SPAN = 0.5e-6
 
 # The DC-coupled source's centre tap at the two ends of the window that the
 # datasheet quotes, in volts
-TAP_LEVELS = {"tap_low": 0.55, "tap_high": 1.14}
+TAP_LEVELS = {"tap_low": 0.60, "tap_high": 1.14}
 
 CIRCUIT = """* quoterm power-down, {title}
 .include {header}

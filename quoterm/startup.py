@@ -23,26 +23,27 @@ START_LIMIT = 1e-3
 NODESET = {"xdut.xbias.a": 0.389, "xdut.xbias.b": 0.740, "xdut.xbias.s": 0.142, "xdut.vbn": 0.446}
 
 # Design supply current in mA by (process, vdd, temp, res, cap), from
-# supply_op_ma of this bench under signoff sim, with the bias cell that feeds
-# XMA from the pin through XMI, XMIC and XPIA, and the extracted input stage.
+# supply_op_ma of this bench under signoff sim, with the extracted input stage
+# and its header, the DAC reference's drive fed from the pin and the
+# degenerated output stage on 53 units.
 # Measure it again after a change to the bias. The op, the ramp and the start
 # from zero can all agree on a reference whose only state is dead, and then
 # this is the one figure that shows the block is biased at all.
 DESIGN_SUPPLY_MA = {
     # specification corners
-    ("tt", 1.2, 27, "typ", "typ"): 19.36,
-    ("ss", 1.14, 100, "bcs", "wcs"): 22.31,
-    ("ss", 1.14, -20, "wcs", "wcs"): 14.04,
-    ("ss", 1.14, 100, "wcs", "wcs"): 18.77,
-    ("ff", 1.26, -20, "bcs", "bcs"): 21.15,
+    ("tt", 1.2, 27, "typ", "typ"): 19.45,
+    ("ss", 1.14, 100, "bcs", "wcs"): 22.50,
+    ("ss", 1.14, -20, "wcs", "wcs"): 14.23,
+    ("ss", 1.14, 100, "wcs", "wcs"): 19.00,
+    ("ff", 1.26, -20, "bcs", "bcs"): 21.08,
 
     # crossing conditions
     ("ff", 1.14, 100, "bcs", "bcs"): 25.40,
-    ("ff", 1.26, 100, "bcs", "bcs"): 27.29,
-    ("tt", 1.14, 27, "typ", "typ"): 18.54,
-    ("tt", 1.26, 27, "typ", "typ"): 20.15,
-    ("ff", 1.26, -20, "wcs", "wcs"): 17.90,
-    ("ss", 1.14, -20, "bcs", "bcs"): 16.67,
+    ("ff", 1.26, 100, "bcs", "bcs"): 27.22,
+    ("tt", 1.14, 27, "typ", "typ"): 18.66,
+    ("tt", 1.26, 27, "typ", "typ"): 20.22,
+    ("ff", 1.26, -20, "wcs", "wcs"): 17.88,
+    ("ss", 1.14, -20, "bcs", "bcs"): 16.85,
 }
 
 CIRCUIT = """* quoterm start-up, {title}
