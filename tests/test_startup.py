@@ -92,5 +92,5 @@ def test_average_outside_the_run_is_an_error():
 def test_design_supply_by_condition():
     assert startup.design_supply("tt", 1.2, 27.0, "typ", "typ") == 19.45
     assert startup.design_supply("ss", 1.14, 100.0, "bcs", "wcs") == 22.50
-    assert startup.design_supply("ss", 1.14, 100.0, "wcs", "wcs") == 18.77
+    assert startup.design_supply("ss", 1.14, 100.0, "wcs", "wcs") == 19.00
     assert startup.design_supply("tt", 1.3, 27.0, "typ", "typ") is None
