@@ -216,6 +216,118 @@ Cases from the review of the revised plan
        s11 row is judged there on the extracted core.
      - s11 row at ss_hot_wcs.
 
+Cases from the review of the landed block
+-----------------------------------------
+
+A review of the landed block and of the plan beyond the specification raised
+these cases. Figures are from the CI run named in the README unless a run is
+named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Result
+     - Covered by
+   * - 16
+     - The drawn core was over the kit's current densities (two 1 um Metal4
+       tail straps at about 4.1 mA each, RL1 landing on two Via3 cuts).
+     - high
+     - Fixed for the input stage. Every path is sized for ff, 1.26 V,
+       100 C with bcs resistors and at least 25% margin; the least margin is
+       1.32. Not built yet for the other five blocks, which are not drawn
+       (on the pending list).
+     - doc/input_stage_currents.rst; the stage's analog configuration and
+       every whole-block row on the new extraction.
+   * - 17
+     - The tail current returned through the substrate ring.
+     - high
+     - Fixed for the input stage. The tail returns on Metal5 to a vss pin of
+       its own, the ring ties the substrate only, and the power-down
+       buffer has its own vss line. Not built yet for the other blocks
+       (on the pending list).
+     - The layout script and its current table; DRC and LVS of
+       signoff/quoterm_input_stage.toml; an extraction with the ring's only
+       via to vss removed left no device terminal on the untied substrate
+       (doc/failures/buffer_ground_on_ring.rst).
+   * - 18
+     - The source common-mode window was quoted for every row but measured
+       for three, and above the 1.14 V supply.
+     - medium
+     - Fixed. The sweep rises until the tap reaches 1.14 V and falls until a
+       row fails. At each end of the window the sparam, noise and stability
+       rows run as well, and an end that misses one moves inwards. The
+       datasheet quotes the span per corner.
+     - source_cm_below and source_cm_above rows (source_cm bench, every
+       corner); tests of the window search and of the end checks.
+   * - 19
+     - The trim range was short of the specification's +-16 mV at the ss
+       corners.
+     - high
+     - Fixed. The DAC reference's drive is a fraction of a diode's Vgs, so
+       the step follows A1 gm2 across the MOS corners, and the code is
+       centred (no fixed unit). The range rows read +-16 mV from the
+       untrimmed midpoint at 27 C of every corner.
+     - trim_range_low and trim_range_high (27 C, every corner), with their
+       mismatch rows at tt and ss_cold; trim_step_min and trim_step_max at
+       -20, 27 and 100 C.
+   * - 20
+     - The datasheet's worst supply current and its second load were not
+       measured.
+     - medium
+     - Fixed. `make datasheet` runs the power bench at every corner and at
+       ff, 1.26 V, 100 C, and the datasheet gives only the load that the
+       benches run (100 ohm with the centre tap open).
+     - The datasheet's operating conditions and supply current table.
+   * - 21
+     - Power-down drew about 1.5 mA through the input pins from a
+       DC-coupled source that stays on.
+     - high
+     - Fixed. A PMOS header at the common top of RL1 opens in power-down.
+       It costs about 8 mV of o1 level at tt and nothing in stage-1 current,
+       because a 1/160 replica sits in the CMFB's reference string.
+     - pd_supply and pd_current rows (powerdown bench, every corner, source
+       floating and centre tap at 0.60 and 1.14 V); wake, pd_ramp_settle
+       and pd_low_level rows; the fault vctl_floating_in_powerdown, caught by
+       pd_current.
+   * - 22
+     - A reference pair at the signal pairs' geometry would break the step's
+       mismatch.
+     - high
+     - Fixed. The pair is four 80 um / 1 um instances a side, and the
+       corner tracking comes from its drive.
+     - trim_step_min_mismatch, trim_step_max_mismatch and the range mismatch
+       rows (30 samples at tt and ss_cold).
+   * - 23
+     - A sign-only calibration engine cannot reach +-1 mV.
+     - high
+     - Not built yet (on the pending list). The trim code still comes from
+       pins.
+     - The calibration bench over 30 samples at every corner, when it is
+       built.
+   * - 24
+     - Current density was to be sized from the quiescent half tail.
+     - high
+     - Fixed for the input stage. Every per-side path carries 15.05 mA,
+       the whole tail after the CMFB has taken both sides' RF current at
+       the source's upper edge (0.5 V off, bcs RF). Not built yet for the
+       other blocks (on the pending list).
+     - doc/input_stage_currents.rst.
+   * - 25
+     - The P1dB plan broke the output common mode at ss_cold and the power
+       budget.
+     - medium
+     - Fixed. M3 is linearised at constant current (degeneration between
+       split tails, 5.3 mA), and the p1db bench's steps now lie 5 mV apart
+       through the compression point, where the old grid read 1.4 to 2.5 dB
+       low (doc/failures/output_swing_constant_current.rst).
+     - p1db row (stretch, tt); power row; function row and the output
+       common mode printed by the function bench; a p1db test on a soft
+       limiter at the bench's own steps.
+
 Findings on the model
 ---------------------
 
