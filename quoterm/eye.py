@@ -25,22 +25,7 @@ BENCH = """* quoterm eye, 2.5 Gb/s PRBS7
 vdd vdd 0 {{vdd}}
 ibias vdd ibias 100u
 
-* trim code 16, through 1 kohm
-vt4 t4 0 {{vdd}}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-rt4 t4 trim4 1k
-rt3 t3 trim3 1k
-rt2 t2 trim2 1k
-rt1 t1 trim1 1k
-rt0 t0 trim0 1k
-
-* power-down low at 0.3 vdd, through 1 kohm
-epd pd_level 0 vdd 0 0.3
-rpd pd_level pd 1k
-
+{fixture}
 * source: PRBS7 NRZ, {swing_mv:g} mV peak to peak differential, 50 ohm a side, centre tap open
 vsp sp mid pwl({wave})
 esn mid sn sp mid 1
@@ -50,12 +35,7 @@ rsn sn inn 50
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
-* load: 100 ohm differential, centre tap open, 100 fF a pin
-rlp outp lmid 50
-rln lmid outn 50
-clp outp 0 100f
-cln outn 0 100f
-
+{load}
 .control
 set num_threads=1
 option klu
@@ -113,7 +93,7 @@ def deck(header, netlist):
     wave = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in nrz(bits))
     stop = len(bits) * BIT_TIME
     return BENCH.format(header=header, netlist=netlist, root=ROOT, wave=wave, step=STEP, stop=stop,
-                        swing_mv=1000 * SWING)
+                        swing_mv=1000 * SWING, fixture=spice.TRIM_CODE_16, load=spice.LOAD)
 
 
 def read_eye(path):

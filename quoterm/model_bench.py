@@ -22,36 +22,12 @@ HEAD = """* quoterm model, {title}
 .include {root}/spice/quoterm.spice
 """
 
-TRIM_CODE_16 = """* trim code 16, through 1 kohm
-vt4 t4 0 {vdd}
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
-rt4 t4 trim4 1k
-rt3 t3 trim3 1k
-rt2 t2 trim2 1k
-rt1 t1 trim1 1k
-rt0 t0 trim0 1k
-
-* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
-epd pd_level 0 vdd 0 0.3
-rpd pd_level pd 1k
-"""
-
-LOAD = """* load: 100 ohm differential, centre tap open, 100 fF a pin
-rlp outp lmid 50 noisy=0
-rln lmid outn 50 noisy=0
-clp outp 0 100f
-cln outn 0 100f
-"""
-
 # Whole block, as the noise and sparam benches see it
 BLOCK = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
-""" + TRIM_CODE_16 + """
+""" + spice.TRIM_CODE_16 + """
 * source: 50 ohm a side, noiseless, centre tap open
 vs1 s1p s1n dc 0 ac 1
 rs1p s1p inp 50 noisy=0
@@ -59,7 +35,7 @@ rs1n s1n inn 50 noisy=0
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
-""" + LOAD + """
+""" + spice.LOAD + """
 .control
 set num_threads=1
 set numdgt=10
@@ -167,13 +143,13 @@ vctl vctl 0 {vctl}
 vop o1p 0 dc {vo1p} ac 0.5
 von o1n 0 dc {vo1n} ac 0.5 180
 
-""" + TRIM_CODE_16 + """
+""" + spice.TRIM_CODE_16 + """
 xcmfb o1p o1n vctl vbn pd vdd 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
 xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
 
-""" + LOAD + """
+""" + spice.LOAD + """
 .control
 set num_threads=1
 set numdgt=10
@@ -211,7 +187,7 @@ von o1n 0 dc {vo1n} ac 0.5 180
 vo2p o2p 0 {vo2p}
 vo2n o2n 0 {vo2n}
 
-""" + TRIM_CODE_16 + """
+""" + spice.TRIM_CODE_16 + """
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
 xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 
