@@ -120,13 +120,21 @@ XPA4 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 XPA5 gate_high drive_bias vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 * 12 um / 1 um at 107 uA: Vgs 0.49 V at gm/Id 8, 45 mV higher at ss
 XMG1 gate_high gate_high drive_source vss sg13_lv_nmos w=12u l=1u ng=2
-XRS drive_source vss vss rppd w=2u l=12u ; 1.6 kohm lifts the gates 0.21 V, so the tail keeps 0.15 V over Vdsat at ss_hot
-* The upper leg is 600 ohm of rsil and 400 ohm of rppd. The rsil's 3100 ppm/K
-* against the rppd's 170 makes the drive's fraction grow with temperature and
-* offsets the diode's falling Vgs. The kit models no mismatch for rsil.
-XRAS gate_high drive_mid vss rsil w=1u l=85u
-XRA drive_mid gate_low vss rppd w=2u l=2.94u ; sets 1.1 mV steps at typical
-XRB gate_low drive_source vss rppd w=1u l=69u ; 18 kohm: the pair sees 26 mV of the diode's 0.49 V
+* The divider returns 0.35 kohm below the source, so about 40 mV of the lift
+* (pin current in rppd) adds to the span. This takes 1.6% off the step at
+* ss_hot for 0.35% at ss_cold.
+XRS drive_source drive_tap vss rppd w=2u l=2.6u
+XRST drive_tap vss vss rppd w=2u l=9.73u ; 1.6 kohm with XRS lifts the gates 0.21 V, so the tail keeps 0.15 V over Vdsat at ss_hot
+* With a fixed fraction the step sits 8% high at -20 C and 5% low at 100 C,
+* so 300 ohm of rsil (+3100 ppm/K) in the upper leg and 1.5 kohm of rhigh
+* (-2300 ppm/K) in the lower one make the fraction rise about 1100 ppm/K.
+* Their shares are set so both legs move 11.2% over the resistor corners (rsil
+* 14%, rhigh 25%, rppd 10%), and the fraction holds at bcs and wcs. The kit
+* models no mismatch for rsil.
+XRAS gate_high drive_mid vss rsil w=1u l=43u
+XRA drive_mid gate_low vss rppd w=2u l=4.79u ; sets 1.1 mV steps at typical
+XRB gate_low drive_low vss rppd w=1u l=63.3u ; 18 kohm with XRBH: the pair sees 26 mV of the diode's 0.49 V
+XRBH drive_low drive_tap vss rhigh w=2u l=2.16u
 
 * pair
 * Four instances of 80 um / 1 um a side at 134 and 74 uA sit at gm/Id 23. The

@@ -46,3 +46,6 @@ The fixed unit is gone, so the code is centred. The same `signoff sim` command
 on the new DAC gives steps of 1.034 mV (ff_cold, 27 C) to 1.204 mV (ss_cold,
 100 C) and ranges of at least +-16.32 mV (ff_cold) at 27 C, schematic. The
 supply current at tt rises about 0.2 mA with the drive's own feed.
+
+The divider was changed again to hold the range over mismatch at ff_cold
+(see Trim range short over mismatch at ff_cold).
