@@ -70,8 +70,6 @@ cln outn 0 100f
 {nodeset}
 .control
 set num_threads=1
-* KLU: the same waveforms as Sparse on the extracted input stage, in two thirds of the time
-option klu
 save {saved}
 tran 2n {stop} 0 2n {uic}
 set wr_singlescale
