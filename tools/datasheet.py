@@ -436,14 +436,15 @@ def main():
 
     # The file's codes against the ranges the deck printed, to 1 uV, which
     # catches a code written on the wrong line.
+    # The code is centred, so each range is taken from the midpoint of codes 15 and 16.
     for corner, offsets in trim.items():
+        midpoint = (offsets[TRIM_CODES // 2 - 1] + offsets[TRIM_CODES // 2]) / 2
         for name, end in (("range_low_mv", 0), ("range_high_mv", TRIM_CODES - 1)):
             reference = printed["trim_steps"][corner].get(name)
-            if reference is None or abs(offsets[end] - offsets[TRIM_CODES // 2] - float(reference)) > 1e-3:
+            if reference is None or abs(offsets[end] - midpoint - float(reference)) > 1e-3:
                 raise rf.MeasurementError(
-                    f"{relative(run_folder('trim_steps', corner) / 'trim_codes.txt')}: codes {end} and "
-                    f"{TRIM_CODES // 2} give {offsets[end] - offsets[TRIM_CODES // 2]:.4f} mV, "
-                    f"signoff printed {name} = {reference}")
+                    f"{relative(run_folder('trim_steps', corner) / 'trim_codes.txt')}: code {end} gives "
+                    f"{offsets[end] - midpoint:.4f} mV from the midpoint, signoff printed {name} = {reference}")
 
     # plots
     IMAGES.mkdir(parents=True, exist_ok=True)
