@@ -36,7 +36,8 @@ resistance, which keeps the gain within about 1.3 dB over the corners.
 | inp, inn | input | Differential input, 100 Ω matched, DC-coupled. The block sets its own input common mode (0.81 to 0.95 V over the corners) |
 | outp, outn | output | Differential output, 50 Ω back-terminated a side, in phase with the input |
 | ibias | input | 100 µA sourced into the pin from the supply side |
-| trim4 to trim0 | input | Trim code, offset binary, 1.2 V CMOS levels. Code 16 is no correction, and each code above 16 moves the input-referred offset by about −1.1 mV |
+| pd | input | Power-down, 1.2 V CMOS: high (at least 0.7·vdd) powers the block down, low (at most 0.3·vdd) runs it |
+| trim4 to trim0 | input | Trim code, 1.2 V CMOS levels. The code is centred: no correction lies halfway between codes 15 and 16, and each code up moves the input-referred offset by about −1.1 mV |
 | vdd, vss | supply | 1.14 to 1.26 V; vss is ground and substrate |
 
 An input-referred offset is positive when v(outp) > v(outn) with zero
