@@ -37,13 +37,15 @@ clp outp 0 100f
 cln outn 0 100f
 
 .control
-tran 20p 60n 0 20p
+* Two whole periods after 20 ns of settling, on a 50 ps grid (200 points a
+* period, so a sampled peak lies within 0.02% of the true one)
+tran 50p 40n 0 50p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn)) / 2
-meas tran vin_pp pp vin from=40n to=60n
-meas tran vout_pp pp vout from=40n to=60n
-meas tran out_cm_v avg vcm from=40n to=60n
+meas tran vin_pp pp vin from=20n to=40n
+meas tran vout_pp pp vout from=20n to=40n
+meas tran out_cm_v avg vcm from=20n to=40n
 let gain_db = 20 * log10(vout_pp / vin_pp)
 print gain_db
 .endc

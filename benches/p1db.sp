@@ -38,13 +38,15 @@ clp outp 0 100f
 cln outn 0 100f
 
 .control
-* One file a step, two whole periods after 20 ns of settling, on a 20 ps grid.
+* One file a step, two whole periods after 10 ns of settling, on a 50 ps grid
+* (200 points a period). Against 20 ns and a 20 ps grid the compression point
+* moved by 0.01 dB at tt, in a quarter of the time.
 * The steps lie 5 mV apart where the gain falls through 1 dB, because the
 * point is interpolated between two steps and a 10 to 30 mV gap read it 2 dB low.
 foreach amplitude 2m 10m 15m 20m 25m 30m 40m 60m 90m 140m
   alterparam amp = $amplitude
   reset
-  tran 20p 40n 20n 20p
+  tran 50p 30n 10n 50p
   linearize v(inp) v(inn) v(outp) v(outn)
   let vin = v(inp) - v(inn)
   let vout = v(outp) - v(outn)

@@ -6,11 +6,16 @@ vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
 * trim code, through 1 kohm
-vt4 t4 0 0
-vt3 t3 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
+* A sweep of vcode over the whole codes sets each bit to that code's binary
+* digit, at vdd or 0 V.
+.func digit(code, weight) {floor(code / weight + 0.01) - 2 * floor(code / (2 * weight) + 0.01)}
+vcode code 0 0
+vsupply supply 0 {vdd}
+bt4 t4 0 v = v(supply) * digit(v(code), 16)
+bt3 t3 0 v = v(supply) * digit(v(code), 8)
+bt2 t2 0 v = v(supply) * digit(v(code), 4)
+bt1 t1 0 v = v(supply) * digit(v(code), 2)
+bt0 t0 0 v = v(supply) * digit(v(code), 1)
 rt4 t4 trim4 1k
 rt3 t3 trim3 1k
 rt2 t2 trim2 1k
@@ -22,8 +27,15 @@ epd pd_level 0 vdd 0 0.3
 rpd pd_level pd 1k
 
 * source: 50 ohm a side, centre tap open
-vsp sp mid 0
-vsn mid sn 0
+* Its EMF follows the code along a line through the untrimmed offset, plus a
+* shift, so each code is read near its own null, where the block is nearly
+* linear.
+vline line 0 0
+vslope slope 0 0
+vshift shift 0 0
+bemf emf 0 v = v(line) + v(slope) * (v(code) - 15.5) + v(shift)
+esp sp mid emf 0 0.5
+esn mid sn emf 0 0.5
 rmid mid 0 1g
 rsp sp inp 50
 rsn sn inn 50
@@ -38,90 +50,47 @@ cln outn 0 100f
 
 .control
 * Solve with KLU. Sparse reorders the extracted input stage's matrix from
-* scratch on every op, which took most of this bench's run time.
+* scratch on every solution, which took most of this bench's run time.
 option klu
 
-* Every op opens a new plot, so results are carried to the constants plot by value.
-op
-let high = v(vdd)
-set supply = $&high
-destroy all
-setplot const
-
-* DC gain at code 16, pins to output
-alter vt4 dc=$supply
-alter vsp dc=0.5m
-alter vsn dc=0.5m
-op
+* Two sweeps, each point starting from the last one's solution. In each the
+* code is the inner sweep and the source's shift the outer one, so a point's
+* index is the code plus the number of codes times the shift's index.
+* 1: codes 15 and 16 with the source at 0 and at 2 mV give the gain from the
+* pins and the untrimmed offset.
+dc vcode 15 16 1 vshift 0 2m 2m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-set vin_up = $&vin
-set vout_up = $&vout
-destroy all
-alter vsp dc=-0.5m
-alter vsn dc=-0.5m
-op
+setplot const
+let emf_ratio = (dc1.vin[2] + dc1.vin[3] - dc1.vin[0] - dc1.vin[1]) / 4m
+let gain_mid = (dc1.vout[2] + dc1.vout[3] - dc1.vout[0] - dc1.vout[1]) / (dc1.vin[2] + dc1.vin[3] - dc1.vin[0] - dc1.vin[1])
+let estimate_mid = (dc1.vout[0] + dc1.vout[1]) / (2 * gain_mid) - (dc1.vin[0] + dc1.vin[1]) / 2
+
+* 2: every code, with the source on a line through the untrimmed offset at
+* the design step of 1.14 mV a code, and 0.5 mV above it. Each code then sits
+* within a couple of millivolts of its null (about 10 mV at the output, where
+* the gain is within 1% of its small-signal value), and the two shifts give
+* each code its own gain there.
+let level = -estimate_mid / emf_ratio
+alter vline dc=$&level
+let level = 1.14m / emf_ratio
+alter vslope dc=$&level
+dc vcode 0 31 1 vshift 0 0.5m 0.5m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-set vin_down = $&vin
-set vout_down = $&vout
-destroy all
 setplot const
-let dc_gain = ($vout_up - $vout_down) / ($vin_up - $vin_down)
-let pin_ratio = ($vin_up - $vin_down) / 2m
 
-* offset at every code
-* The end codes leave about 75 mV at the output, where the output stage
-* compresses, so each code is measured near its own null. Every pass moves the
-* source to the estimate, and only the small residual is divided by the gain.
-* A pass leaves a small fraction of the residual, so a code that starts from
-* the last null less the last step needs two passes. The first two codes start
-* from zero and take four.
+* offset at every code: the input difference that nulls the output, negated
 let offset_mv = vector(32)
+let residual_uv = vector(32)
 let code = 0
-let fall = 0
 while code < 32
-  let level = $supply * (floor(code / 16) % 2)
-  alter vt4 dc=$&level
-  let level = $supply * (floor(code / 8) % 2)
-  alter vt3 dc=$&level
-  let level = $supply * (floor(code / 4) % 2)
-  alter vt2 dc=$&level
-  let level = $supply * (floor(code / 2) % 2)
-  alter vt1 dc=$&level
-  let level = $supply * (code % 2)
-  alter vt0 dc=$&level
-
-  * passes
-  let passes = 2
-  if code < 2
-    let source = 0
-    let passes = 4
-  end
-  let pass = 0
-  while pass < passes
-    alter vsp dc=$&source
-    alter vsn dc=$&source
-    op
-    let vin = v(inp) - v(inn)
-    let vout = v(outp) - v(outn)
-    set vin_now = $&vin
-    set vout_now = $&vout
-    destroy all
-    setplot const
-    let estimate = ($vout_now) / dc_gain - ($vin_now)
-    let source = -0.5 * estimate / pin_ratio
-    let pass = pass + 1
-  end
-  let offset_mv[code] = 1000 * estimate
-
-  * next code's first guess
-  if code > 0
-    let fall = offset_mv[code - 1] / 1000 - estimate
-  end
-  let source = -0.5 * (estimate - fall) / pin_ratio
+  let gain = (dc2.vout[code + 32] - dc2.vout[code]) / (dc2.vin[code + 32] - dc2.vin[code])
+  let offset_mv[code] = 1000 * (dc2.vout[code] / gain - dc2.vin[code])
+  let residual_uv[code] = 1e6 * dc2.vout[code] / gain
   let code = code + 1
 end
+let residual_max_uv = maximum(abs(residual_uv))
 
 * figures
 * Each code up moves the offset down, so a step is counted as the fall from
@@ -135,7 +104,7 @@ let step_up_mv = offset_mv[17] - offset_mv[16]
 let midpoint_mv = (offset_mv[15] + offset_mv[16]) / 2
 let range_low_mv = offset_mv[0] - midpoint_mv
 let range_high_mv = offset_mv[31] - midpoint_mv
-print dc_gain step_up_mv step_min_mv step_max_mv range_low_mv range_high_mv
+print gain_mid step_up_mv step_min_mv step_max_mv range_low_mv range_high_mv residual_max_uv
 
 * offset per code
 echo code offset_mv > trim_codes.txt

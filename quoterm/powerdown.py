@@ -18,12 +18,17 @@ PD_LOW = 0.3
 PD_HIGH = 0.7
 EDGE = 1e-9
 
-# A powered start, then power-down long enough for the supply current to
-# settle, then a wake-up window twice the row's limit
+# A powered start, then 2.5 us of power-down, then a wake-up window a fifth
+# longer than the row's limit. The current still falls slowly at the end of
+# the hold: with 1.5 us the same mean read 7.1 uA at tt and 12.1 uA at
+# ss_hot, against 3.8 and 5.1 uA after 2.5 us. So the mean over the hold's
+# last 0.5 us reads above the settled value, never below it.
 ENTER = 0.2e-6
 HOLD = 2.5e-6
-WAKE_SPAN = 2e-6
+WAKE_SPAN = 1.2e-6
 CURRENT_SPAN = 0.5e-6
+# Released during the ramp: the run ends 0.5 us after the row's 2 us limit
+RAMP_LEAVE_STOP = 2.5e-6
 
 # The DC-coupled source's centre tap at the two ends of the window that the
 # datasheet quotes, in volts
@@ -71,7 +76,7 @@ cln outn 0 100f
 .control
 set num_threads=1
 save {saved}
-tran 2n {stop} 0 2n {uic}
+tran 5n {stop} 0 5n {uic}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {saved}
@@ -238,7 +243,7 @@ def main():
         ramp_leave = 0.5e-6
         runs["ramp_leave"] = simulate(folder, "pd_ramp_leave",
                                       deck("pd_ramp_leave", "released during the ramp", header, netlist,
-                                           pd_wave(1, ramp_leave), 1e-6 + WAKE_SPAN + 2e-6, ramp=True))
+                                           pd_wave(1, ramp_leave), RAMP_LEAVE_STOP, ramp=True))
     except PowerDownError as problem:
         sys.exit(f"powerdown: {problem}")
 

@@ -101,11 +101,11 @@ let points = length(frequency)
 echo points $&points >> {name}"""
 
 # the function bench's transient and measure
-FUNCTION = """tran 20p 60n 0 20p
+FUNCTION = """tran 50p 40n 0 50p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-meas tran vin_pp pp vin from=40n to=60n
-meas tran vout_pp pp vout from=40n to=60n
+meas tran vin_pp pp vin from=20n to=40n
+meas tran vout_pp pp vout from=20n to=40n
 let gain_db = 20 * log10(vout_pp / vin_pp)
 echo function {index} $&gain_db
 destroy all"""

@@ -13,7 +13,9 @@ NODES = ["xdut.vbn", "xdut.vctl", "xdut.o1p", "xdut.o1n", "xdut.o2p", "xdut.o2n"
          "xdut.xbias.a", "xdut.xbias.b", "xdut.xbias.s"]
 REFERENCE_NODES = ["xdut.xbias.a", "xdut.xbias.b", "xdut.xbias.s", "xdut.vbn"]
 TOLERANCE = 5e-3
-STOP = 6e-6
+# The ramp takes 1 us and the block settles near 1 us from its start, so 3 us
+# leaves a run that never settles reading 1 us over the row's 2 us limit
+STOP = 3e-6
 SETTLED_SPAN = 0.5e-6
 PIN_CURRENT = 100e-6
 START_LIMIT = 1e-3
@@ -102,7 +104,7 @@ OPERATING_POINT = """op
 print v(vdd) i(vdd) i(vpin) {nodes}"""
 
 TRANSIENT = """save {nodes} i(vdd)
-tran 2n {stop} 0 2n uic
+tran 5n {stop} 0 5n uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup_tran.txt {nodes} i(vdd)"""

@@ -132,7 +132,7 @@ XRST drive_tap vss vss rppd w=2u l=9.73u ; 1.6 kohm with XRS lifts the gates 0.2
 * 14%, rhigh 25%, rppd 10%), and the fraction holds at bcs and wcs. The kit
 * models no mismatch for rsil.
 XRAS gate_high drive_mid vss rsil w=1u l=43u
-XRA drive_mid gate_low vss rppd w=2u l=4.79u ; sets 1.1 mV steps at typical
+XRA drive_mid gate_low vss rppd w=2u l=5.11u ; sets 1.14 mV steps at typical
 XRB gate_low drive_low vss rppd w=1u l=63.3u ; 18 kohm with XRBH: the pair sees 26 mV of the diode's 0.49 V
 XRBH drive_low drive_tap vss rhigh w=2u l=2.16u
 
@@ -151,25 +151,27 @@ XMRT1 ref_tail vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 ; two bias units, 200 
 XMRT2 ref_tail vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * difference current
-* Both pair drains sit on PMOS diodes, so the pair's Vds stays matched. Four
-* instances of 80 um / 1 um a device leave the pair 0.26 V at ss_cold, 100 C,
-* and average the 2 nm length draw, 0.2% of current an instance.
-XPL1 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPL2 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPL3 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPL4 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPLO1 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPLO2 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPLO3 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPLO4 unit drain_left vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPR1 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPR2 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPR3 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPR4 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPRO1 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPRO2 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPRO3 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
-XPRO4 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=1u ng=16
+* Both pair drains sit on PMOS diodes, so the pair's Vds stays matched. The
+* difference multiplies the mirrors' current error by about 2.2 (134 uA on
+* each side of a 60 uA difference), so they run at L = 2 um: four instances
+* of 80 um / 2 um a device took the range's sigma over 30 samples from 2.7% to
+* 2.6%, and leave the pair 0.21 V at ss_cold, 100 C.
+XPL1 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPL2 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPL3 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPL4 drain_left drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPLO1 unit drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPLO2 unit drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPLO3 unit drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPLO4 unit drain_left vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPR1 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPR2 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPR3 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPR4 drain_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPRO1 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPRO2 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPRO3 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
+XPRO4 mirror_right drain_right vdd vdd sg13_lv_pmos w=80u l=2u ng=16
 * 20 um / 4 um, two instances: 0.4% sigma, diode within 0.04 V of the unit gate
 XNR1 mirror_right mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4
 XNR2 mirror_right mirror_right vss vss sg13_lv_nmos w=20u l=4u ng=4

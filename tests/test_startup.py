@@ -13,7 +13,7 @@ def test_ramp_deck_starts_from_zero_without_nodeset():
     assert "vdd vdd 0 pwl(0 0 1u {vdd})" in text
     assert "ibias vdd pin pwl(0 0 1u 100u)" in text
     assert ".nodeset" not in text
-    assert "tran 2n 6e-06 0 2n uic" in text
+    assert "tran 5n 3e-06 0 5n uic" in text
     assert "wrdata startup_tran.txt" in text
     assert "\nop\n" not in text
 
