@@ -171,9 +171,14 @@ Cases from the review of the revised plan
        their final dc values, judges every bias node and the reference's
        loop nodes against it, solves the reference from a .nodeset and from
        zero, and compares the settled supply current with the op's and with
-       a design value per corner. A planted slip (the pin's copy landing on
-       the top of XRT) leaves only the dead state: every solve agrees with
-       the transient there, and only the design ratio (about 0.02) shows it.
+       a design value per corner. A planted slip (the pin's copy sent to
+       vss instead of the reference's diode) leaves a stable state at about
+       70% of the design current: every solve agrees with the transient
+       there, and only the design ratio (0.68 to 0.75) shows it. An earlier
+       slip, the copy landing on the top of XRT, left only the dead state,
+       but once the DAC's mirrors changed its op from the intended state no
+       longer converged as an op at ss_cold, so the bench gave no value there
+       instead of a fail, and the slip was replaced.
      - startup, startup_supply_ratio, startup_supply_design and
        startup_reference_state rows (every corner); the fault
        reference_no_pin_current, caught by startup_supply_design.
@@ -272,8 +277,8 @@ named here.
        centred (no fixed unit). The range rows read +-16 mV from the
        untrimmed midpoint at 27 C of every corner.
      - trim_range_low and trim_range_high (27 C, every corner), with their
-       mismatch rows at tt and ss_cold; trim_step_min and trim_step_max at
-       -20, 27 and 100 C.
+       mismatch rows at tt, ss_cold and ff_cold; trim_step_min and
+       trim_step_max at -20, 27 and 100 C.
    * - 20
      - The datasheet's worst supply current and its second load were not
        measured.
@@ -297,10 +302,15 @@ named here.
      - A reference pair at the signal pairs' geometry would break the step's
        mismatch.
      - high
-     - Fixed. The pair is four 80 um / 1 um instances a side, and the
-       corner tracking comes from its drive.
+     - Fixed for the pair, still open for the largest step (listed). The
+       pair is four 80 um / 1 um instances a side, the corner tracking comes
+       from its drive, and the PMOS mirrors run at L = 2 um. The range rows
+       hold over the samples (least 16.09 mV, ff_cold), but the largest step
+       reads 1.263 mV at tt, sample 13, against 1.25 mV, after three
+       recorded attempts (failure note "Largest trim step over mismatch,
+       extracted input stage").
      - trim_step_min_mismatch, trim_step_max_mismatch and the range mismatch
-       rows (30 samples at tt and ss_cold).
+       rows (30 samples at tt, ss_cold and ff_cold, 27 C).
    * - 23
      - A sign-only calibration engine cannot reach +-1 mV.
      - high

@@ -61,7 +61,9 @@ The whole five-corner run (`--samples 30`, 105 runs) then gave every nominal
 row met (least step 1.074 mV at ff_cold, 27 C; largest 1.246 mV at tt,
 -20 C; least range 16.97 mV at ff_cold), every range over samples at least
 16.085 mV, and trim_step_max_mismatch at 1.2626 mV (tt, sample 13), 1.0%
-over. The row stays on the pending list with that figure.
+over. The bench's line was then set to the new 1.14 mV design step, and a
+clean-clone run of `.ci/run` at commit fab1e8a read 1.2629 mV for the same
+sample. The row stays on the pending list with that figure.
 
 What is left
 ------------

@@ -17,6 +17,7 @@ inn ----+--|   RL1   |--o1--|   RL2   |--o2--|  tail   |   |       |
                          |                    |
 ibias ---- tracking reference --vbn (tracked) to every tail, the CMFB and the DAC
                          +------vbc (pin current) to the DAC's drive
+pd ------- power-down: the reference, the CMFB and the header at RL1's top
 ```
 
 The first stage's pair is 32 separate instances a side, so the kit's gate
@@ -26,10 +27,21 @@ input common mode. The bias cell turns the 100 µA from the pin into a tracked
 current, a weak-inversion ΔVgs across an rppd, which rises with temperature
 and with falling sheet resistance as each stage's gain (gm/Id)·(I·R) needs,
 so the gain holds within 2 dB over the corners. The trim DAC steers
-binary-weighted units into the second stage's loads. Its unit current comes
-from a transconductor reference on the tracked current, driven half from the
-tracked current and half from the pin's, so the step holds over temperature
-and corners.
+binary-weighted units into the second stage's loads, with a centred code: no
+correction lies halfway between codes 15 and 16, and the 31 units reach
+15.5 steps either way. Its unit current comes from a transconductor reference
+on the tracked current, whose drive is a fixed fraction of a diode's Vgs, so
+the step follows the signal path's A1·gm2 over the MOS corners, and a divider
+of rppd, rsil and rhigh holds it over temperature. The rsil (300 Ω in the
+divider's upper leg) is the one resistor outside the rppd and rhigh that the
+specification lists; the kit models no mismatch for it.
+
+A pin, pd, powers the block down: the reference's loop, vbn and vbc are
+clamped off, the PMOS mirrors' gates go to vdd, vctl goes to vss, and a PMOS
+header (1920 µm at the minimum length) at the common top of both RL1 opens,
+so a DC-coupled source that stays on drives no current through RL1 and RF.
+Both outputs then sit at vdd with no difference, and the pin's 100 µA flows
+into the vbc clamp, which holds ibias near 70 mV.
 
 The input stage is drawn (`layout/quoterm_input_stage.py`, from the kit's
 PCells) and every bench simulates its extracted netlist in the whole block.

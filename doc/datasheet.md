@@ -18,6 +18,7 @@ inn ----+--|   RL1   |--o1--|   RL2   |--o2--|  tail   |   |       |
                          |                    |
 ibias ---- tracking reference --vbn (tracked) to every tail, the CMFB and the DAC
                          +------vbc (pin current) to the DAC's drive
+pd ------- power-down: the reference, the CMFB and the header at RL1's top
 ```
 
 The first stage matches the source. Its input resistance is
