@@ -291,9 +291,14 @@ named here.
      - Power-down drew about 1.5 mA through the input pins from a
        DC-coupled source that stays on.
      - high
-     - Fixed. A PMOS header at the common top of RL1 opens in power-down.
+     - Fixed. A PMOS header at the common top of RL1 opens in power-down;
+       with the tap at either end of the window the source then drives at
+       most 1.4 uA, and the block draws at most 7.9 uA in all.
        It costs about 8 mV of o1 level at tt and nothing in stage-1 current,
-       because a 1/160 replica sits in the CMFB's reference string.
+       because a 1/160 replica sits in the CMFB's reference string, and
+       against a short in its place 0.10 to 0.12 dB of Sdd21, 0.17 to
+       0.18 dB of Sdd11 and 0.06 dB of noise figure (schematic, tt and
+       ss_cold).
      - pd_supply and pd_current rows (powerdown bench, every corner, source
        floating and centre tap at 0.60 and 1.14 V); wake, pd_ramp_settle
        and pd_low_level rows; the fault vctl_floating_in_powerdown, caught by
@@ -333,7 +338,9 @@ named here.
      - Fixed. M3 is linearised at constant current (degeneration between
        split tails, 5.3 mA), and the p1db bench's steps now lie 5 mV apart
        through the compression point, where the old grid read 1.4 to 2.5 dB
-       low (doc/failures/output_swing_constant_current.rst).
+       low (doc/failures/output_swing_constant_current.rst). P1dB reads
+       -11.75 dBm at tt, the output common mode 1.03 V at ss_cold and the
+       power 23.4 mW at tt.
      - p1db row (stretch, tt); power row; function row and the output
        common mode printed by the function bench; a p1db test on a soft
        limiter at the bench's own steps.

@@ -50,73 +50,107 @@ The other blocks are schematics with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a fresh
-clone of commit dcaef88 on 2026-12-23, each at the five corners of the
+clone of commit fab1e8a on 2026-12-24, each at the five corners of the
 specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says
-otherwise, or over the 30 mismatch samples at tt. The input stage is its
-extracted layout in every run, marked "extracted"; the other blocks are
-schematics. The typical corner is tt, 1.2 V, 27 °C. The
+otherwise, or over the 30 mismatch samples at tt. Later commits change only
+documents and one planted fault, not the circuit or its benches. The input
+stage is its extracted layout in every run, marked "extracted"; the other
+blocks are schematics. The typical corner is tt, 1.2 V, 27 °C. Every bench
+holds pd at 0.3·vdd, the pin's highest low level. The
 [datasheet](doc/datasheet.md) has every row at every corner, the typical
-curves, the model, the error budget and the trim yield.
+curves, power-down, the model, the error budget and the trim yield.
 
 | Row | Limit | Typical | Range | Status |
 |---|---|---|---|---|
-| Sdd21 at 100 MHz | ≥ 12 dB | 16.56 dB | 15.66 to 16.98 dB | met, extracted |
-| −3 dB bandwidth | ≥ 1 GHz | 1.42 GHz | 1.27 to 1.56 GHz | met, extracted |
-| Peaking | ≤ 1 dB | 0.02 dB | 0.02 dB | met, extracted |
-| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.8 dB | −14.8 to −11.4 dB (ss_hot_wcs) | met, extracted |
-| Noise figure at 500 MHz | ≤ 6.5 dB | 4.28 dB | 3.77 to 5.01 dB | met, extracted |
-| Offset sigma before trim | ≤ 4 mV | 0.80 mV | 30 samples | met, extracted; 0.88 mV on the schematic |
-| Offset after trim at 27 °C | ±1 mV | | −0.57 to +0.51 mV | met, extracted |
-| Offset at −20 and 100 °C, code held | ±2 mV | | −0.58 to +0.57 mV | met, extracted |
-| Supply power | ≤ 26 mW | 23.2 mW | tt only | met, extracted |
-| Function, 100 MHz sine, typical | ≥ 12 dB | 14.9 dB | tt only | met, extracted |
-| Function, every corner | ≥ 12 dB | 14.9 dB | 13.85 (ss_cold) to 15.72 dB | met, extracted |
-| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.77 | 1.71 to 1.81 | met, extracted |
-| CMFB phase margin | ≥ 45° | 69.4° | 63.3 to 84.9° | met, extracted |
+| Sdd21 at 100 MHz | ≥ 12 dB | 16.13 dB | 15.31 to 16.51 dB | met, extracted |
+| −3 dB bandwidth | ≥ 1 GHz | 1.247 GHz | 1.124 (ss_cold) to 1.364 GHz | met, extracted |
+| Peaking | ≤ 1 dB | 0.02 dB | 0.02 to 0.03 dB | met, extracted |
+| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.76 dB | −14.80 to −11.33 dB (ss_hot_wcs) | met, extracted |
+| Noise figure at 500 MHz | ≤ 6.5 dB | 4.44 dB | 3.88 to 5.23 dB | met, extracted |
+| Offset sigma before trim | ≤ 4 mV | 0.57 mV | 30 samples | met, extracted; 0.74 mV on the schematic (`signoff sim --schematic`, same samples) |
+| Offset after trim at 27 °C | ±1 mV | | −0.51 to +0.55 mV | met, extracted |
+| Offset at −20 and 100 °C, code held | ±2 mV | | −0.62 to +0.58 mV | met, extracted |
+| Supply power | ≤ 26 mW | 23.36 mW | tt only | met, extracted |
+| Function, 100 MHz sine, typical | ≥ 12 dB | 14.48 dB | tt only | met, extracted |
+| Function, every corner | ≥ 12 dB | 14.48 dB | 13.50 (ss_cold) to 15.27 dB | met, extracted |
+| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.61 | 1.56 to 1.65 | met, extracted |
+| CMFB phase margin | ≥ 45° | 68.9° | 62.8 to 85.1° | met, extracted |
 | Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, extracted |
-| Model noise figure against .noise | ±0.5 dB | +0.004 dB | +0.002 to +0.006 dB | met, model against extracted |
-| Noise figure at typical (stretch) | ≤ 5 dB | 4.28 dB | tt only | met, extracted |
-| Output P1dB (stretch) | ≥ −12 dBm | −14.4 dBm | tt only | missed, listed |
+| Model noise figure against .noise | ±0.5 dB | +0.005 dB | +0.003 to +0.007 dB | met, model against extracted |
+| Trim range from the untrimmed midpoint, 27 °C | ≥ +16 / ≤ −16 mV | ±17.70 mV | ±16.97 mV (ff_cold) at least; ±16.08 mV over 30 samples at tt, ss_cold and ff_cold | met, extracted |
+| Noise figure at typical (stretch) | ≤ 5 dB | 4.44 dB | tt only | met, extracted |
+| Output P1dB (stretch) | ≥ −12 dBm | −11.75 dBm | tt only | met, extracted |
 
-The project's own rows, each guarding a case found in review, all hold: the
-CMFB's o1 error (−1.1 to +0.4 mV against ±20 mV); the trim step over all 32
-codes at −20 and 100 °C of every corner (0.946 to 1.222 mV against 0.8 to
-1.25 mV, and 0.962 to 1.199 mV over 30 samples); the trim range (at least
-+15.44 / −14.44 mV); the model's own Sdd21 at 100 MHz (15.66 to 16.99 dB
-against 12 dB); the bias reference's loop gain (0.20 to 0.27 against 0.5)
-and its closed-loop peaking (none); the start-up supply current against the
-operating point's and the design value (ratio 1.000), and the reference's
-state from a .nodeset against the state from zero (within 0.05 mV); the
-source common-mode window (below).
+The project's own rows, each guarding a case found in review, hold but one:
+the largest trim step over 30 samples at 27 °C reads 1.263 mV at tt
+(sample 13) against 1.25 mV, and stands on the pending list with three
+recorded attempts (doc/failures/, "Largest trim step over mismatch, extracted
+input stage"). The others: the CMFB's o1 error (−1.1 to +0.4 mV against
+±20 mV); the trim step over all 32 codes at −20, 27 and 100 °C of every
+corner (1.074 to 1.246 mV against 0.8 to 1.25 mV, and 0.975 mV least over the
+samples); the model's own Sdd21 at 100 MHz (15.32 to 16.52 dB against 12 dB);
+the bias reference's loop gain (0.20 to 0.27 against 0.5) and its closed-loop
+peaking (none); the start-up supply current against the operating point's and
+the design value (0.998 to 1.003), and the reference's state from a .nodeset
+against the state from zero (within 0.05 mV); the source common-mode window
+(below); and power-down (below).
+
+Power-down, with pd at 0.7·vdd, read from transients that start at the
+powered operating point (powerdown bench, every corner): supply current into
+vdd 2.2 to 6.6 µA, and 7.9 µA at most with the source's current added and the
+centre tap at either end of the window (row 10 µA); wake-up to within 5 mV on
+every bias node and 1% of the supply current in 0.18 to 0.26 µs (row 1 µs);
+entered and left during the start-up ramp, settled 1.02 µs at most from the
+ramp's start (row 2 µs); pd at 0.3·vdd moves no bias node and the supply
+current by under 0.03% against pd at vss (row 1 mV). Both outputs then sit at
+vdd with no difference, and ibias sits at 67 to 84 mV on the vbc clamp. At
+ff, 1.26 V, 100 °C, which is not a corner, the lv tails' and the header's
+subthreshold leakage reach 57 µA; that crossing is on the pending list. The
+header costs about 8 mV of o1 level at tt and no stage-1 current, because a
+1/160 replica of it sits in the CMFB's reference string; against a short in
+its place (schematic, tt and ss_cold) it takes 0.10 to 0.12 dB off Sdd21,
+0.17 to 0.18 dB off the worst Sdd11 and adds 0.06 dB of noise figure, with
+bandwidth, µ and group delay unchanged. The planted fault
+with vctl left floating in power-down draws milliamperes through the tails and
+fails pd_current.
+
+The output stage's pair is degenerated by 8 Ω between split tails at the same
+5.3 mA, which lifts P1dB to −11.75 dBm and keeps the output common mode at
+0.99 V (ss_hot) to 1.12 V (ff_cold), 1.03 V at ss_cold, inside a supply power
+of 23.4 mW at typical.
 
 The drawn input stage has its own sign-off, `signoff/quoterm_input_stage.toml`:
-DRC clean, LVS matched, and its gain from the gates to o1 between 2.2 and 3.2
-at the five corners (row 2.0 to 3.5), with a planted layout fault caught.
+DRC clean, LVS matched, and its gain from the gates to o1 between 2.14 and
+3.09 at the five corners (row 2.0 to 3.5), with a planted layout fault caught.
+It is 115.76 × 89.22 µm (10,328 µm²) with the power-down header and its
+buffer. Every path is sized from its current at ff, 1.26 V, 100 °C with bcs
+resistors, each per-side path for the whole tail plus the source's current
+at the window's edge, with at least 25% margin against the kit's densities
+(least margin 1.32, `doc/input_stage_currents.rst`). The tail returns on
+Metal5 to its own vss pin; the guard ring ties the substrate only.
 
 ![The drawn input stage](doc/images/quoterm_input_stage.png)
 
 A DC-coupled source brings its own common mode. With the source's centre tap
-driven off the block's own input level (0.81 to 0.95 V over the corners), the
-function, Sdd11 and o1-error rows still hold from 300 mV below that level
-(ss corners; 400 mV at tt and ff_cold) to at least 400 mV above it, where the
-sweep stops: a source common mode of 0.60 to 1.21 V is accepted at every
-corner.
+driven off the block's own input level (0.80 to 0.95 V over the corners),
+function, Sdd11 and the o1 error hold on a 50 mV sweep, and at each end of the
+window Sdd21, bandwidth, peaking, Sdd11, µ, noise figure and the CMFB's phase
+margin hold as well. The sweep rises until the tap reaches the lowest supply,
+1.14 V. The window is 0.43 to 1.14 V at tt, 0.55 to 1.14 V at ss_hot and
+ss_hot_wcs, 0.64 to 1.14 V at ss_cold and 0.35 to 1.14 V at ff_cold (where the
+sweep ended at 600 mV below without a failure), so a source common mode of
+0.64 to 1.14 V is accepted at every corner.
 
 The Python model (`quoterm/model.py`) takes its parameters from block
 simulations at the same corner and meets the transistors' noise figure at
-500 MHz within 0.006 dB at every corner, with Rin, A1, Sdd21 and the trim step
-within 0.1%. Its bandwidth reads 5 to 6% high, because one pole stands for
-two after o1. Over 1000 seeds a corner, drawn from the offset shares of 30
-samples (`make yield`), every seed trims to within ±1 mV at 27 °C and stays
-within ±2 mV at −20 and 100 °C with the code held.
-
-`signoff run --release` was run once on each configuration, on the same clone
-of dcaef88 after CI. The last lines were `SIGNOFF PASS quoterm: 3 passed; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS
-quoterm_input_stage: 6 passed; not applicable: lef, rebuilt, goals`. The
-pending list still holds the P1dB stretch row, two trim steps above 1.25 mV
-outside the rows' corners and samples (a crossing, and two mismatch samples at
-ff_cold and −20 °C), and the offset bench's tool row.
+500 MHz within 0.007 dB at every corner, with Rin, A1 and Sdd21 within 0.1%
+and the trim step within 0.11%. Its bandwidth, found with scipy's brentq from the two-pole
+stage-1 loop, the o2 pole and the output pole, reads 5.1 to 5.5% high
+(bw_error_pct, printed at every corner, not judged); the error sits in the
+stage-1 loop and o1's load, since the gain after o1 matches within 0.1% at
+1.36 GHz. The yield figures are in the datasheet, each with its one-sided 95%
+lower bound (Clopper–Pearson, scipy), because 1000 of 1000 seeds is a bound
+near 99.7%, not 100%.
 
 The crossings that are not corners (`make crossings`) are recorded in
 `doc/crossings.rst`. What is not met or not built yet is listed, with its
@@ -142,8 +176,9 @@ make datasheet-table  # the datasheet's table of rows, from the values make sign
 ```
 
 `bash .ci/run` does the first three on a fresh machine, as CI does. The
-Python code needs numpy, matplotlib for the plots and scikit-rf for the
-Touchstone files, with pytest for the tests. scikit-rf has no Edwards–Sinsky
+Python code needs numpy, scipy (the model's bandwidth and the yield's lower
+bound), matplotlib for the plots and scikit-rf for the Touchstone files, with
+pytest for the tests. scikit-rf has no Edwards–Sinsky
 µ, so the sign-off benches write their two-port equations out in numpy.
 
 ## Layout of the repository
@@ -153,8 +188,8 @@ Touchstone files, with pytest for the tests. scikit-rf has no Edwards–Sinsky
 | `spice/` | One subcircuit a block, and the top level `quoterm.spice` (wiring only) |
 | `layout/` | The klayout.db script that draws the input stage, and the script for its picture |
 | `benches/` | ngspice decks run by the sign-off configurations |
-| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window, the offset shares and the trim yield; the model (`model.py`) and its bench |
+| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window, power-down, the eye diagram, the offset shares and the trim yield; the model (`model.py`) and its bench |
 | `tools/` | The crossings runner, and the scripts that make the datasheet's curves, error budget and table of rows |
 | `tests/` | pytest tests of the measurement code (decks they run are in `tests/cases/`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations (the whole block, and the drawn input stage alone), the locked limits, the pending list, and the crossings configuration |
-| `doc/` | The datasheet and its plots, design review, crossings, design-failure notes, notes on the kit, and the layout picture |
+| `doc/` | The datasheet and its plots, design review, crossings, design-failure notes, notes on the kit, the input stage's current-density table, and the layout picture |
