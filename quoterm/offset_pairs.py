@@ -46,6 +46,10 @@ rt2 t2 trim2 1k
 rt3 t3 trim3 1k
 rt4 t4 trim4 1k
 
+* power-down low at vss, through 1 kohm, as for the blocks apart
+vpd pd_level 0 0
+rpd pd_level pd 1k
+
 * source: 50 ohm a side, differential step in case 1, centre tap open
 bsp sp mid v = {half_step} * (abs(v(case) - 1) < 0.5)
 bsn mid sn v = {half_step} * (abs(v(case) - 1) < 0.5)
@@ -109,8 +113,11 @@ rt2 t2 trim2 1k
 rt1 t1 trim1 1k
 rt0 t0 trim0 1k
 
-* power-down low at 0.3 vdd, the pin's highest low level, through 1 kohm
-epd pd_level 0 vdd 0 0.3
+* power-down low at vss, through 1 kohm. At 0.3 vdd the power-down buffer's
+* first inverter draws about 1 uA through both its devices into the input
+* stage's vss pin, which the pair-off case would read as the pair's leakage;
+* the pd_low_level row holds every bias node within 1 mV between the two.
+vpd pd_level 0 0
 rpd pd_level pd 1k
 
 * stage 1 with its CMFB: 50 ohm a side from a shorted source
