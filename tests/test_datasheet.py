@@ -80,3 +80,9 @@ def test_trim_codes_garbled(tmp_path):
         datasheet.read_trim_codes(trim_file(tmp_path, rows))
     with pytest.raises(MeasurementError):
         datasheet.read_trim_codes(tmp_path / "absent.txt")
+
+
+def test_agrees_with_a_figure_rounded_twice():
+    # 35.31549 printed by a post script as 35.3155, and by signoff as 35.316
+    assert datasheet.agrees(35.31549, "35.316")
+    assert not datasheet.agrees(35.3149, "35.316")

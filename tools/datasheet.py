@@ -149,9 +149,15 @@ def is_number(text):
 
 
 def agrees(value, printed):
-    """Whether value rounds to printed, a number as signoff or a post script wrote it."""
+    """Whether value rounds to printed, a number as signoff or a post script wrote it.
+
+    signoff rounds the post script's printed figure again, and a figure
+    rounded twice can lie up to half a unit of its last digit plus half a unit
+    of the digit after it from the full value (35.31549 prints as 35.3155,
+    then as 35.316).
+    """
     exponent = decimal.Decimal(printed).as_tuple().exponent
-    return abs(value - float(printed)) <= 0.5 * 10.0 ** exponent * (1 + 1e-9)
+    return abs(value - float(printed)) <= 0.55 * 10.0 ** exponent * (1 + 1e-9)
 
 
 # configuration

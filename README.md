@@ -141,6 +141,14 @@ ss_hot_wcs, 0.64 to 1.14 V at ss_cold and 0.35 to 1.14 V at ff_cold (where the
 sweep ended at 600 mV below without a failure), so a source common mode of
 0.64 to 1.14 V is accepted at every corner.
 
+For an optical link, the datasheet gives the eye at 2.5 Gb/s (PRBS7, 40 mV
+peak to peak from the 50 Ω-a-side source, extracted input stage, tt): 4.9 ps
+of data-dependent jitter and a 108 mV vertical opening, 93% of the levels;
+and the group delay's variation from 10 MHz to 1 GHz, 32 to 52 ps over the
+corners (`make datasheet` and the sparam bench, commit fab1e8a). The supply
+current is 14.3 to 22.5 mA over the corners and 27.2 mA at ff, 1.26 V,
+100 °C.
+
 The Python model (`quoterm/model.py`) takes its parameters from block
 simulations at the same corner and meets the transistors' noise figure at
 500 MHz within 0.007 dB at every corner, with Rin, A1 and Sdd21 within 0.1%
