@@ -156,9 +156,12 @@ and the trim step within 0.11%. Its bandwidth, found with scipy's brentq from th
 stage-1 loop, the o2 pole and the output pole, reads 5.1 to 5.5% high
 (bw_error_pct, printed at every corner, not judged); the error sits in the
 stage-1 loop and o1's load, since the gain after o1 matches within 0.1% at
-1.36 GHz. The yield figures are in the datasheet, each with its one-sided 95%
-lower bound (Clopper–Pearson, scipy), because 1000 of 1000 seeds is a bound
-near 99.7%, not 100%.
+1.36 GHz. Over 1000 seeds a corner, drawn from the offset shares of 30
+samples (`make yield`, commit 80b88c6), every seed trims to within ±1 mV at
+27 °C and stays within ±2 mV at −20 and 100 °C with the code held; with 1000
+of 1000 passing, the one-sided 95% lower bound on the yield is 99.70%
+(Clopper–Pearson, scipy), not 100%. One sample's step at tt, −20 °C reads
+1.252 mV, outside the rows' 27 °C samples, and is on the pending list.
 
 The crossings that are not corners (`make crossings`) are recorded in
 `doc/crossings.rst`. What is not met or not built yet is listed, with its

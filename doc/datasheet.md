@@ -266,7 +266,7 @@ commit fab1e8a on 2026-12-24.
 
 Sdd21 at 100 MHz and noise figure at 500 MHz against temperature at each
 corner's process, supply and passives. Lines are the model, dots the whole
-block on transistors at the same condition. From `make datasheet` (tools/budget.py) at commit dcaef88 on 2026-12-23.
+block on transistors at the same condition. From `make datasheet` (tools/budget.py) at commit 80b88c6 on 2026-12-24, the circuit of fab1e8a.
 
 ## The model
 
@@ -297,24 +297,26 @@ as well as the channel's, so M1 in the noise budget below is the two
 together.
 
 Model against transistors at the five corners, from the model bench runs of
-`make datasheet` at commit dcaef88 (build/budget/corners):
+`make datasheet` (tools/budget.py) at commit 80b88c6, the circuit of fab1e8a
+(build/budget/corners):
 
 | Figure | tt | ss_hot | ss_hot_wcs | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| NF at 500 MHz, model (dB) | 4.28 | 5.01 | 4.84 | 4.09 | 3.77 |
-| NF, transistors (dB) | 4.28 | 5.01 | 4.83 | 4.08 | 3.77 |
-| nf_error_db | +0.0044 | +0.0024 | +0.0052 | +0.0060 | +0.0035 |
-| NF, high-loop-gain expression (dB) | 3.56 | 3.96 | 3.79 | 3.57 | 3.31 |
-| Rin a side, model (Ω) | 74.8 | 70.7 | 82.4 | 81.5 | 66.5 |
-| Rin a side, transistors (Ω) | 74.8 | 70.7 | 82.4 | 81.5 | 66.5 |
-| A1 in the block, model | 2.588 | 2.473 | 2.597 | 2.587 | 2.649 |
-| A1, transistors | 2.588 | 2.473 | 2.597 | 2.587 | 2.649 |
-| Sdd21 at 100 MHz, model (dB) | 16.56 | 15.66 | 16.69 | 15.88 | 16.98 |
-| Sdd21, transistors (dB) | 16.56 | 15.66 | 16.69 | 15.88 | 16.98 |
-| Bandwidth, model (GHz) | 1.500 | 1.650 | 1.418 | 1.347 | 1.572 |
-| Bandwidth, transistors (GHz) | 1.418 | 1.561 | 1.337 | 1.272 | 1.484 |
-| Trim step, model (mV) | 1.060 | 0.959 | 0.961 | 0.959 | 1.133 |
-| Trim step 16 to 17, transistors (mV) | 1.060 | 0.958 | 0.961 | 0.958 | 1.132 |
+| NF at 500 MHz, model (dB) | 4.45 | 5.24 | 5.06 | 4.28 | 3.89 |
+| NF, transistors (dB) | 4.44 | 5.23 | 5.05 | 4.27 | 3.88 |
+| nf_error_db | +0.0048 | +0.0029 | +0.0060 | +0.0066 | +0.0038 |
+| NF, high-loop-gain expression (dB) | 3.75 | 4.24 | 4.06 | 3.78 | 3.44 |
+| Rin a side, model (Ω) | 74.9 | 70.8 | 82.5 | 81.6 | 66.5 |
+| Rin a side, transistors (Ω) | 74.9 | 70.8 | 82.5 | 81.6 | 66.5 |
+| A1 in the block, model | 2.585 | 2.466 | 2.592 | 2.583 | 2.647 |
+| A1, transistors | 2.585 | 2.466 | 2.592 | 2.583 | 2.647 |
+| Sdd21 at 100 MHz, model (dB) | 16.14 | 15.32 | 16.34 | 15.51 | 16.52 |
+| Sdd21, transistors (dB) | 16.13 | 15.31 | 16.33 | 15.51 | 16.51 |
+| Bandwidth, model (GHz) | 1.314 | 1.434 | 1.239 | 1.184 | 1.376 |
+| Bandwidth, transistors (GHz) | 1.247 | 1.364 | 1.174 | 1.124 | 1.305 |
+| bw_error_pct | 5.32 | 5.10 | 5.50 | 5.35 | 5.40 |
+| Trim step, model (mV) | 1.118 | 1.128 | 1.102 | 1.099 | 1.114 |
+| Trim step 16 to 17, transistors (mV) | 1.117 | 1.128 | 1.102 | 1.098 | 1.113 |
 
 The model's noise figure is the row model_nf, and its Sdd21 the row
 model_s21. Its bandwidth reads 5.1 to 5.5% high at the five corners
@@ -324,32 +326,32 @@ tt), the model's gain from o1 to the pins matches the transistors' within
 0.1% at 1.36 GHz, so the error sits in the two-pole stage-1 loop and o1's
 load.
 
-The error budget below is the model's, from `make datasheet` (tools/budget.py).
-From `make datasheet` (tools/budget.py) at commit dcaef88 on 2026-12-23.
+The error budget below is the model's, from `make datasheet` (tools/budget.py)
+at commit 80b88c6 on 2026-12-24, the circuit of fab1e8a.
 
 ### Noise at 500 MHz, typical and ss_hot
 
 | Source | tt share of o1 noise | tt added F | ss_hot share | ss_hot added F |
 |---|---|---|---|---|
-| source | 37.3% | 1.000 | 31.5% | 1.000 |
-| RF | 14.6% | 0.391 | 16.5% | 0.524 |
-| M1 | 18.3% | 0.492 | 19.3% | 0.611 |
-| RL1 | 4.7% | 0.126 | 5.1% | 0.162 |
-| stage 2 onward | 25.1% | 0.673 | 27.6% | 0.875 |
-| NF, model | 4.28 dB | | 5.01 dB | |
-| NF, transistors | 4.28 dB | | 5.01 dB | |
+| source | 35.9% | 1.000 | 30.0% | 1.000 |
+| RF | 14.1% | 0.391 | 15.7% | 0.525 |
+| M1 | 17.7% | 0.492 | 18.3% | 0.612 |
+| RL1 | 4.5% | 0.126 | 4.9% | 0.163 |
+| stage 2 onward | 27.8% | 0.774 | 31.1% | 1.038 |
+| NF, model | 4.45 dB | | 5.24 dB | |
+| NF, transistors | 4.44 dB | | 5.23 dB | |
 
 ### Gain at 100 MHz, typical and ss_hot
 
 | Factor | tt | ss_hot |
 |---|---|---|
-| match 2 Rin/(Rs + Rin) | +1.58 dB | +1.37 dB |
-| A1 | +8.26 dB | +7.86 dB |
-| A2 | +9.17 dB | +8.93 dB |
-| A3 | -2.43 dB | -2.49 dB |
-| roll-off at 100 MHz | -0.02 dB | -0.01 dB |
-| Sdd21, model | 16.56 dB | 15.66 dB |
-| Sdd21, transistors | 16.56 dB | 15.66 dB |
+| match 2 Rin/(Rs + Rin) | +1.58 dB | +1.38 dB |
+| A1 | +8.25 dB | +7.84 dB |
+| A2 | +9.15 dB | +8.86 dB |
+| A3 | -2.82 dB | -2.75 dB |
+| roll-off at 100 MHz | -0.02 dB | -0.02 dB |
+| Sdd21, model | 16.14 dB | 15.31 dB |
+| Sdd21, transistors | 16.13 dB | 15.31 dB |
 
 ### Offset before trim at 27 °C, typical and ss_hot
 
@@ -357,22 +359,22 @@ Sigmas over the 30 samples of `make yield` (build/yield/contributors.json), refe
 
 | Share | tt sigma | ss_hot sigma |
 |---|---|---|
-| M1 pair | 0.545 mV | 0.545 mV |
-| RL1 | 0.236 mV | 0.223 mV |
-| stage 2 | 0.581 mV | 0.615 mV |
-| DAC at code 16 | 0.044 mV | 0.040 mV |
-| output stage | 0.152 mV | 0.165 mV |
-| Sum in power | 0.846 mV | 0.868 mV |
-| Whole block, same samples | 0.795 mV | 0.818 mV |
+| M1 pair | 0.412 mV | 0.412 mV |
+| RL1 | 0.227 mV | 0.213 mV |
+| stage 2 | 0.470 mV | 0.499 mV |
+| DAC at code 16 | 0.037 mV | 0.037 mV |
+| output stage | 0.140 mV | 0.153 mV |
+| Sum in power | 0.681 mV | 0.700 mV |
+| Whole block, same samples | 0.570 mV | 0.586 mV |
 
 The noise shares are of the noise power at o1, one side, and "added F" is
 each source's share over the source's own. Stage 2 onward adds about a
 quarter of the noise, more than the input pair itself, so more stage-1 gain
 is the lever for a lower noise figure. The offset is shared
 almost equally by the input pair and stage 2. The shares' sum in power reads
-6 to 8% above the whole block's sigma, because the 30 samples show a small
+about 19% above the whole block's sigma, because the 30 samples show a
 negative correlation between stage 1 and stage 2 that the independent draw
-leaves out.
+leaves out, so the yield's draw is wider than the block.
 
 ## Offset and trim yield
 
@@ -384,25 +386,32 @@ step there. The shares add up to the whole block's offset within a few µV.
 quoterm/offset_yield.py then draws 1000 seeds a corner from the shares' means
 and covariances across temperature, trims each at 27 °C with the trim bench's
 search (successive approximation, then the two neighbours), and holds the
-code at −20 and 100 °C. The DAC is taken as linear in the code.
+code at −20 and 100 °C. The DAC is taken as linear in the code. Unlike
+the other benches, offset_pairs holds pd at vss: at 0.3·vdd the power-down
+buffer's first inverter draws about 1 µA into the input stage's vss pin,
+which the bench's pair-off case would read as the pair's leakage.
 
-From `make yield` at commit dcaef88 on 2026-12-23 (build/yield/yield.md),
-1000 seeds a corner, numpy's default_rng with seed 1:
+From `make yield` at commit 80b88c6 on 2026-12-24, the circuit of fab1e8a
+(build/yield/yield.md), 1000 seeds a corner, numpy's default_rng with seed 1.
+The code is centred, so each sample's offset at code 16 lies half a step
+below its untrimmed midpoint, and the search starts there. With 1000 of 1000
+seeds passing, the one-sided 95% lower bound on the yield (Clopper–Pearson,
+scipy) is 99.70%, not 100%:
 
-| Corner | Within ±1 mV at 27 °C | Within ±2 mV at −20 and 100 °C, code held | Worst seed at 27 / −20 / 100 °C | Untrimmed sigma, model / 30 samples | Steps over the samples |
-|---|---|---|---|---|---|
-| tt | 100.0% | 100.0% | seed 567: -0.561 / -0.626 / -0.498 mV | 0.858 / 0.795 mV | 0.962 to 1.222 mV |
-| ss_hot | 100.0% | 100.0% | seed 5: +0.513 / +0.533 / +0.514 mV | 0.882 / 0.818 mV | 0.829 to 1.072 mV |
-| ss_hot_wcs | 100.0% | 100.0% | seed 5: -0.512 / -0.526 / -0.512 mV | 0.868 / 0.804 mV | 0.837 to 1.083 mV |
-| ss_cold | 100.0% | 100.0% | seed 5: -0.512 / -0.526 / -0.512 mV | 0.868 / 0.804 mV | 0.837 to 1.083 mV |
-| ff_cold | 100.0% | 100.0% | seed 484: -0.592 / -0.614 / -0.578 mV | 0.821 / 0.760 mV | 1.009 to 1.258 mV |
+| Corner | Within ±1 mV at 27 °C | Within ±2 mV at −20 and 100 °C, code held | Both, 95% lower bound | Worst seed at 27 / −20 / 100 °C | Untrimmed sigma, model / 30 samples | Steps over the samples |
+|---|---|---|---|---|---|---|
+| tt | 100.0% | 100.0% | 99.70% | seed 353: +0.591 / +0.679 / +0.550 mV | 0.705 / 0.570 mV | 1.017 to 1.252 mV |
+| ss_hot | 100.0% | 100.0% | 99.70% | seed 415: −0.562 / −0.537 / −0.596 mV | 0.724 / 0.586 mV | 1.009 to 1.240 mV |
+| ss_hot_wcs | 100.0% | 100.0% | 99.70% | seed 381: −0.546 / −0.595 / −0.519 mV | 0.710 / 0.574 mV | 0.975 to 1.198 mV |
+| ss_cold | 100.0% | 100.0% | 99.70% | seed 381: −0.546 / −0.595 / −0.519 mV | 0.710 / 0.574 mV | 0.975 to 1.198 mV |
+| ff_cold | 100.0% | 100.0% | 99.70% | seed 353: +0.570 / +0.661 / +0.523 mV | 0.677 / 0.547 mV | 0.984 to 1.201 mV |
 
 No seed falls out at any corner. ss_hot_wcs and ss_cold are the same
 condition once the bench sets its own temperatures, so their lines agree.
-At ff_cold and −20 °C, two of the 30 samples have a step just above
-trim_step_max's 1.25 mV (1.254 and 1.258 mV). That row's mismatch run is
-taken at tt, so the case is listed in signoff/pending. The neighbour search
-still lands every seed there within 0.62 mV.
+At tt and −20 °C, sample 24 has a step of 1.252 mV, just above
+trim_step_max's 1.25 mV; that row's mismatch runs are at 27 °C, so the case
+is on the pending list. The neighbour search still lands every seed there
+within 0.68 mV.
 
 ## Files for system simulation
 
