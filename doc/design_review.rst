@@ -197,8 +197,10 @@ Cases from the review of the revised plan
        is now half tracked and half from the pin's current, which removes the
        temperature rise (the ss shift stays, about -10%), and the step is set
        to about 1.1 mV at typical.
-       Steps are 0.946 to 1.222 mV and the ranges at least +15.44 /
-       -14.44 mV.
+       Steps were then 0.946 to 1.222 mV and the ranges at least +15.44 /
+       -14.44 mV (commit dcaef88). Case 19 below replaced that drive with a
+       fraction of a diode's Vgs: steps now 1.074 to 1.246 mV over the three
+       temperatures of every corner.
      - trim_step_min, trim_step_max, trim_range_low and trim_range_high
        rows with at = {temp = [-20, 100]}; the two mismatch rows.
    * - 14
@@ -395,16 +397,21 @@ the landed block below.
      - The o2 pole fitted at 1 GHz stands for two poles (o2 and the output),
        so the model's bandwidth reads high.
      - low
-     - Not fixed. The model's bandwidth is 5 to 6% above the transistors' at
-       every corner and is printed beside it, unjudged. The bandwidth row is
+     - Partly fixed. The model now takes the o2 and output poles apart (fo2
+       and fout) and solves the -3 dB point with scipy. It still reads 5.1 to
+       5.5% above the transistors at every corner, printed as bw_error_pct
+       and unjudged; the gain after o1 matches within 0.1% at 1.36 GHz, so
+       the rest sits in the stage-1 loop and o1's load. The bandwidth row is
        judged on the transistors.
-     - bw_model_ghz beside bw_ghz in every model run.
+     - bw_model_ghz, bw_error_pct beside bw_ghz in every model run.
    * - M5
      - The trim step's mismatch rows are taken at tt alone, while the widest
        step is at ff_cold and -20 C.
      - low
-     - Not fixed. The offset_pairs samples of `make yield` at ff_cold and
-       -20 C have two steps of 30 above 1.25 mV (1.254 and 1.258 mV). The
-       neighbour search still lands every one of 1000 seeds within 1 mV
-       there. Listed in signoff/pending.
+     - Partly fixed. The mismatch rows now run at tt, ss_cold and ff_cold,
+       at 27 C. On the present circuit the offset_pairs samples of `make
+       yield` (commit 80b88c6) have one step above 1.25 mV, 1.252 mV at tt
+       and -20 C, and trim_step_max_mismatch reads 1.263 mV at tt and 27 C.
+       The neighbour search still lands every one of 1000 seeds within
+       0.68 mV. Both are listed in signoff/pending.
      - `make yield` (build/yield/yield.md).
