@@ -34,7 +34,6 @@ DUMMY_RESISTOR_W = 2.0
 ROW_Y = 4.7
 NARROW_BUS = 0.8
 WIDE_BUS = 2.0
-INPUT_BUS = 1.2
 BUS_SPACE = 0.5
 GROUP_SPACE = 3.0
 STRAP = 1.0
@@ -47,6 +46,8 @@ O1_BUS = {"upper": 2.0, "lower": 2.2}
 LOAD_DROP = 5.0
 LOWER_DROP = 2.5
 FEEDBACK_DROP = 1.6
+# inp and inn carry RF's whole current from the pin to the nearer RF head
+INPUT_BUS = 2.4
 TAIL_STRAP = 3.0
 VDD_BAR = 3.9
 # pair drain strip steps: width, length down from the top of the fingers
@@ -382,19 +383,19 @@ for kind, side_name in resistors:
         rect(METAL4, centre - LOWER_DROP / 2, lower_o1[net][0], centre + LOWER_DROP / 2, drain_y["upper"][net][0])
         vias(VIA3, centre - LOWER_DROP / 2, lower_o1[net][0], centre + LOWER_DROP / 2, lower_o1[net][1])
     else:
-        vias(VIA1, *near, margin_y=0.055)
-        vias(VIA1, *far, margin_y=0.055)
+        # An RF head carries up to 1.8 mA with the pair switched, so it gets three
+        # rows of cuts on Metal1 drawn past both sides of its contact bar, as RL1's do.
+        near_pad = (near[0], near[1] - 0.5, near[2], near[3] + 0.5)
+        far_pad = (far[0], far[1] - 0.5, far[2], far[3] + 0.5)
         # near end: down over the o1 buses on Metal4, clear of the pair's Metal2 stubs
-        rect(METAL2, *near)
-        vias(VIA2, *near, margin_y=0.055)
-        rect(METAL3, *near)
+        stack(METAL1, METAL4, *near_pad)
         net = near_ends[side_name]
         target = drain_y["upper"][net]
         centre = (near[0] + near[2]) / 2
-        rect(METAL4, centre - FEEDBACK_DROP / 2, target[0], centre + FEEDBACK_DROP / 2, near[3])
-        vias(VIA3, centre - FEEDBACK_DROP / 2, near[1], centre + FEEDBACK_DROP / 2, near[3], margin_y=0.055)
+        rect(METAL4, centre - FEEDBACK_DROP / 2, target[0], centre + FEEDBACK_DROP / 2, near_pad[3])
         vias(VIA3, centre - FEEDBACK_DROP / 2, target[0], centre + FEEDBACK_DROP / 2, target[1])
         # far end: up to its bus on Metal2
+        stack(METAL1, METAL2, *far_pad)
         bottom, top_y = resistor_buses[far_ends[kind, side_name]]
         rect(METAL2, far[0], far[1], far[2], top_y)
         vias(VIA2, far[0], bottom, far[2], top_y)
