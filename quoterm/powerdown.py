@@ -30,9 +30,14 @@ CURRENT_SPAN = 0.5e-6
 # Released during the ramp: the run ends 0.5 us after the row's 2 us limit
 RAMP_LEAVE_STOP = 2.5e-6
 
-# The DC-coupled source's centre tap at the two ends of the window that the
-# datasheet quotes, in volts
-TAP_LEVELS = {"tap_low": 0.60, "tap_high": 1.14}
+# The DC-coupled source's centre tap at both ends of the window accepted at
+# every corner, in volts. 0.64 V is the least common end, from ss_cold.
+TAP_LEVELS = {"tap_low": 0.64, "tap_high": 1.14}
+
+# printed figures and their decimals
+FIGURES = {"supply_on_ma": 4, "pd_low_shift_mv": 4, "pd_low_supply_pct": 4, "pd_current_ua": 4, "pd_supply_ua": 4,
+           "pd_source_ua": 4, "pd_pin_mv": 2, "pd_output_low_mv": 3, "pd_output_diff_mv": 4, "wake_us": 4,
+           "pd_ramp_settle_us": 4}
 
 CIRCUIT = """* quoterm power-down, {title}
 .include {header}
@@ -226,11 +231,11 @@ def main():
         runs["pd_vss"] = simulate(folder, "pd_vss", deck("pd_vss", "pd at vss", header, netlist, pd_wave(0), 20e-9,
                                                           low=0))
 
-        # Power-down alone with the centre tap driven to each end of the window
+        # The same with the centre tap driven to each end of the window
         for name, level in TAP_LEVELS.items():
             runs[name] = simulate(folder, f"pd_{name}",
-                                  deck(f"pd_{name}", f"centre tap at {level} V", header, netlist,
-                                       pd_wave(0, ENTER), release, tap=level))
+                                  deck(f"pd_{name}", f"from the powered op, centre tap at {level} V", header,
+                                       netlist, pd_wave(0, ENTER, release), stop, tap=level))
 
         # Entering during the start-up ramp, then waking once the supply is up
         ramp_enter, ramp_release = 0.5e-6, 1e-6 + HOLD
@@ -261,42 +266,59 @@ def main():
         down["ramp_enter"] = powered_down(runs["ramp_enter"], ramp_release - CURRENT_SPAN, ramp_release)
         wakes = {"floating": wake_time(runs["floating"], release, targets, supply_on),
                  "ramp_enter": wake_time(runs["ramp_enter"], ramp_release, targets, supply_on)}
+
+        # A tap run wakes to its own powered op, since the tap moves the input and o1 levels
+        for name in TAP_LEVELS:
+            own = {node: runs[name][f"v({node})"][0] for node in NODES}
+            wakes[name] = wake_time(runs[name], release, own, block_current(runs[name])[0])
         leave = startup.settle_time(runs["ramp_leave"]["time"],
                                     [runs["ramp_leave"][f"v({node})"] for node in NODES],
                                     [targets[node] for node in NODES], TOLERANCE)
     except PowerDownError as problem:
         sys.exit(f"powerdown: {problem}")
 
-    for name, figures in down.items():
-        print(f"powerdown: {name}: block {figures['supply_ua']:.4f} uA, source {figures['source_ua']:.4f} uA, "
-              f"ibias pin {figures['pin_mv']:.1f} mV, outputs {figures['out_p']:.4f} / {figures['out_n']:.4f} V",
+    for name, values in down.items():
+        print(f"powerdown: {name}: block {values['supply_ua']:.4f} uA, source {values['source_ua']:.4f} uA, "
+              f"ibias pin {values['pin_mv']:.1f} mV, outputs {values['out_p']:.4f} / {values['out_n']:.4f} V",
               file=sys.stderr)
-
-    # A run that never settles reports its own length, a lower bound that fails the row
     for name, wake in wakes.items():
         if wake is None:
             print(f"powerdown: {name}: never woke within {WAKE_SPAN * 1e6:g} us", file=sys.stderr)
-            wakes[name] = WAKE_SPAN
+        else:
+            print(f"powerdown: {name}: woke in {1e6 * wake:.4f} us", file=sys.stderr)
     if leave is None:
         print("powerdown: ramp_leave: never settled", file=sys.stderr)
-        leave = runs["ramp_leave"]["time"][-1]
 
     at_vss = runs["pd_vss"]
-    low_shift = max(abs(at_vss[f"v({node})"][0] - targets[node]) for node in NODES)
-    low_supply = block_current(at_vss)[0] / supply_on - 1
+    values = figures(down, wakes, leave, runs["ramp_leave"]["time"][-1],
+                     {node: at_vss[f"v({node})"][0] for node in NODES}, targets,
+                     block_current(at_vss)[0], supply_on, vdd)
+    for name, digits in FIGURES.items():
+        print(f"{name} = {values[name]:.{digits}f}")
 
-    outputs = [(figures["out_p"], figures["out_n"]) for figures in down.values()]
-    print(f"supply_on_ma = {1000 * supply_on:.4f}")
-    print(f"pd_low_shift_mv = {1000 * low_shift:.4f}")
-    print(f"pd_low_supply_pct = {100 * low_supply:.4f}")
-    print(f"pd_current_ua = {max(figures['current_ua'] for figures in down.values()):.4f}")
-    print(f"pd_supply_ua = {max(figures['supply_ua'] for figures in down.values()):.4f}")
-    print(f"pd_source_ua = {max(abs(figures['source_ua']) for figures in down.values()):.4f}")
-    print(f"pd_pin_mv = {max(figures['pin_mv'] for figures in down.values()):.2f}")
-    print(f"pd_output_low_mv = {1000 * max(vdd - min(pair) for pair in outputs):.3f}")
-    print(f"pd_output_diff_mv = {1000 * max(abs(p - n) for p, n in outputs):.4f}")
-    print(f"wake_us = {1e6 * max(wakes.values()):.4f}")
-    print(f"pd_ramp_settle_us = {1e6 * leave:.4f}")
+
+def figures(down, wakes, leave, ramp_end, at_vss, targets, supply_vss, supply_on, vdd):
+    """The bench's figures: the worst over the runs of each power-down reading and wake time.
+
+    A wake-up that never settles counts as the wake window's length, and a
+    ramp that never settles as the ramp run's end; both are lower bounds that
+    fail their rows.
+    """
+    wake = max(WAKE_SPAN if value is None else value for value in wakes.values())
+    outputs = [(values["out_p"], values["out_n"]) for values in down.values()]
+    return {
+        "supply_on_ma": 1000 * supply_on,
+        "pd_low_shift_mv": 1000 * max(abs(at_vss[node] - targets[node]) for node in NODES),
+        "pd_low_supply_pct": 100 * (supply_vss / supply_on - 1),
+        "pd_current_ua": max(values["current_ua"] for values in down.values()),
+        "pd_supply_ua": max(values["supply_ua"] for values in down.values()),
+        "pd_source_ua": max(abs(values["source_ua"]) for values in down.values()),
+        "pd_pin_mv": max(values["pin_mv"] for values in down.values()),
+        "pd_output_low_mv": 1000 * max(vdd - min(pair) for pair in outputs),
+        "pd_output_diff_mv": 1000 * max(abs(p - n) for p, n in outputs),
+        "wake_us": 1e6 * wake,
+        "pd_ramp_settle_us": 1e6 * (ramp_end if leave is None else leave),
+    }
 
 
 if __name__ == "__main__":
