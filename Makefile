@@ -2,7 +2,11 @@
 
 VENV := build/venv
 BASE_PYTHON ?= python3
+# scipy 1.18.1 needs 3.12; numpy and matplotlib need 3.11
+PYTHON_MIN := 3.12
 PYTHON := $(VENV)/bin/python
+# The venv is built by an interpreter found without the venv's own bin on PATH
+SYSTEM_PATH := $(PATH)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -10,15 +14,29 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/quoterm_input_stage.gds
 
-.PHONY: all venv test layout layout-image signoff crossings datasheet datasheet-table lock clean
+.PHONY: all venv test layout layout-image sim signoff crossings datasheet datasheet-table lock clean
 
 all: test signoff
 
 venv: $(VENV)/installed
 
+# A venv that fails to build is removed, and every build starts from an empty
+# folder, because a venv half built by another interpreter cannot be repaired in place.
 $(VENV)/installed: requirements.txt
-	$(BASE_PYTHON) -m venv $(VENV)
-	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	@base=$$(PATH='$(SYSTEM_PATH)' command -v $(BASE_PYTHON)) || { \
+	  echo "make venv: no $(BASE_PYTHON) on PATH; give one with BASE_PYTHON=" >&2; exit 1; }; \
+	if ! $$base -c 'import sys; sys.exit(sys.version_info[:2] < tuple(map(int, sys.argv[1].split("."))))' $(PYTHON_MIN); then \
+	  echo "make venv: $$base is Python $$($$base -c 'import platform; print(platform.python_version())'), and the pinned" \
+	    "requirements need Python $(PYTHON_MIN) or later; run make venv BASE_PYTHON=/usr/bin/python3.13 (or any $(PYTHON_MIN)+)" >&2; \
+	  exit 1; \
+	fi; \
+	rm -rf $(VENV); \
+	echo "$$base -m venv $(VENV)"; \
+	if ! { $$base -m venv $(VENV) && $(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt; }; then \
+	  rm -rf $(VENV); \
+	  echo "make venv: the install failed, so $(VENV) was removed" >&2; \
+	  exit 1; \
+	fi
 	touch $@
 
 test: venv
@@ -40,6 +58,17 @@ signoff: venv layout
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# One bench of one configuration, with the venv's python3 on PATH for the
+# command benches: make sim BENCH=model CORNER=ss_hot
+CONFIG ?= signoff/quoterm.toml
+CORNER ?= tt
+SAMPLES ?= 0
+JOBS ?= 2
+OUT ?= build/sim/$(BENCH)
+sim: venv layout
+	@test -n "$(BENCH)" || { echo "make sim: name the bench, as in make sim BENCH=model CORNER=ss_hot" >&2; exit 1; }
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(OUT)
 
 # Conditions that are not corners of the specification, outside CI; writes
 # build/crossings/table.md, which doc/crossings.rst records
