@@ -25,6 +25,54 @@ RF. With the source above the block's level, the CMFB moves both sides' RF
 current into the tail's controlled part. Both can happen at once, so one side
 must carry the whole raised tail, which gives the design currents below.
 
+RF carries more than the source's common-mode current once the pair is
+switched, because the driven input keeps rising while the o1 that it feeds
+back to sits low. The rf_current bench sweeps a steady difference from the
+50 ohm a side source to 1.0 V either way, about twice the 0.5 V that switches
+the pair fully, with the source's centre tap at each end of the window (0.64
+and 1.14 V) and the trim code at 0, 16 and 31. It reads RF's current at the
+input pins, and RL1's from a replica of its two segments across the same
+drop. Past full switching RF's current still rises by about 1.4 mA a volt, so
+the metal is sized for a steady difference of at most 1.0 V from the source
+(0.73 to 0.78 V at the pins).
+
+With the trim DAC on o1 instead of o2, its units sink current from one side
+of o1 at the end codes. The last two rows below are the same bench on a
+scratch copy of the top level with XDAC's line moved to o1p and o1n. Both
+runs are ``signoff sim signoff/crossings/quoterm_crossings.toml
+rf_current --corner ff_hot_1v26 --at temp=100 --samples 0 -j 1 --out
+build/rf_current`` on the drawing of commit f779216.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim DAC on
+     - Centre tap
+     - RF, codes 0, 16 and 31 (mA)
+     - RL1, codes 0, 16 and 31 (mA)
+   * - o2
+     - 0.64 V
+     - 3.04, 3.04, 3.04
+     - 9.31, 9.31, 9.31
+   * - o2
+     - 1.14 V
+     - 3.60, 3.60, 3.60
+     - 9.96, 9.96, 9.96
+   * - o1
+     - 0.64 V
+     - 3.14, 3.04, 3.14
+     - 9.68, 9.28, 9.68
+   * - o1
+     - 1.14 V
+     - 3.67, 3.58, 3.67
+     - 10.20, 9.89, 10.20
+
+RF's paths are sized for the largest, 3.67 mA a side, which the two segments
+of a side share. RL1 carries at most 10.20 mA in these sweeps, and the pair's
+tail (both RL1 and both RF currents summed at each point) at most 13.50 mA,
+both under the 15.05 mA that the per-side and stage paths are sized for, so
+those paths are unchanged.
+
 .. list-table::
    :header-rows: 1
 
@@ -38,8 +86,9 @@ must carry the whole raised tail, which gives the design currents below.
      - 15.05 mA
      - the stage current plus both sides' RF current
    * - RF, its heads and the input buses
-     - 1.71 mA a side
-     - the source common mode 0.5 V off
+     - 3.67 mA a side
+     - a steady 1.0 V difference with the centre tap at 1.14 V, the trim DAC
+       on o1 at code 0 or 31
    * - One controlled tail unit (ng = 10)
      - 3.14 mA
      - 1.44 mA plus half of both sides' RF current
@@ -191,30 +240,54 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
      - 14.4 um
      - 1.05 mA/um
      - 1.91
-   * - RF head
+   * - RF head, each end
      - Via1
-     - 0.853
-     - 4 cuts
-     - 0.213 mA/cut
-     - 1.88
+     - 1.83
+     - 12 cuts
+     - 0.153 mA/cut
+     - 2.62
+   * - RF head, sideways from the contact bar
+     - Metal1
+     - 0.92
+     - 1.96 um
+     - 0.47 mA/um
+     - 2.14
    * - RF near head to its drop
-     - Via3
-     - 0.853
-     - 3 cuts
-     - 0.284 mA/cut
-     - 1.41
+     - Via2, Via3
+     - 1.83
+     - 12 cuts each
+     - 0.153 mA/cut
+     - 2.62
    * - RF drop
      - Metal4
-     - 0.853
+     - 1.83
      - 1.6 um
-     - 0.53 mA/um
-     - 3.75
+     - 1.15 mA/um
+     - 1.74
+   * - RF drop landing, upper o1 bus
+     - Via3
+     - 1.83
+     - 12 cuts
+     - 0.153 mA/cut
+     - 2.62
+   * - RF far head up to its input bus
+     - Metal2
+     - 1.83
+     - 1.96 um
+     - 0.94 mA/um
+     - 2.14
+   * - RF landing on its input bus
+     - Via2
+     - 1.83
+     - 20 cuts
+     - 0.092 mA/cut
+     - 4.36
    * - inp and inn, pin to the RF heads
      - Metal3
-     - 1.71
-     - 1.2 um
-     - 1.42 mA/um
-     - 1.41
+     - 3.67
+     - 2.4 um
+     - 1.53 mA/um
+     - 1.31
    * - Pair tail bus, beyond an outer strap
      - Metal3
      - 2.00
@@ -276,8 +349,9 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
      - 0.89 mA/um
      - 2.25
 
-The worst path is the Metal1 of an RL1 head, sideways from its contact bar,
-at a margin of 1.32. A pair drain strip gathers its two fingers' current along
+The worst path is an input bus, from its pin to the nearer RF head, at a
+margin of 1.31, and the next the Metal1 of an RL1 head, sideways from its
+contact bar, at 1.32. A pair drain strip gathers its two fingers' current along
 its 5 um towards the drain bar, so it is widened in two steps (0.24 um over
 its top 2.5 um, 0.32 um over its top 1.25 um), and each part sits at a margin
 of 1.36. In extraction these steps add 2.4 fF of wiring on each o1, where one
@@ -294,6 +368,17 @@ previous extracted figures, and its bandwidth fell by at most 0.1%, with the
 worst Sdd11 still -11.355 dB at ss_hot_wcs (``signoff sim
 signoff/quoterm.toml sparam noise function --corner
 tt,ss_hot,ss_cold,ss_hot_wcs,ff_cold -j 2 --out build/wholeblock``).
+
+The wider RF heads and input buses added 4.8 fF of wiring on inp (to
+168.7 fF), 7.0 fF on inn (to 171.8 fF) and 1.0 fF at most on each o1 (to
+176.8 fF on o1p and 178.4 fF on o1n), from the extracted netlists of
+``signoff run signoff/quoterm_input_stage.toml`` on this drawing and on the
+drawing of commit 04da9bc. inn gains more because its bus runs along the
+header. On this extraction the whole block's bandwidth fell from 1.124 to
+1.123 GHz at ss_cold, the worst Sdd11 rose from -11.33 to -11.32 dB at
+ss_hot_wcs, and Sdd21 and the noise figure moved by at most 0.003 dB, against
+the datasheet's figures (``signoff sim signoff/quoterm.toml sparam noise
+--samples 0 -j 2 --out /tmp/h3/rf`` at the five corners, commit dd4b1b1).
 
 Notes
 -----
@@ -315,6 +400,5 @@ Contacts are the PCells' own, and the LEF gives no rule for them, so they are
 not in the table. The gate buses, vbn, vctl, pd, header_off and the o1 pins
 carry no DC current beyond gate leakage and the CMFB's sense current.
 
-The stage is 115.76 um by 89.22 um (10,328 um²). The buffer's first
-inverter (0.5 um / 2 um) made it 1.5 um wider than the previous drawing, and
-the lower row's o1 buses 0.4 um taller.
+The stage is 115.76 um by 91.62 um (10,605 um²). The input buses at 2.4 um
+made it 2.4 um taller than the drawing of commit 04da9bc.
