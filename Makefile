@@ -66,8 +66,12 @@ CORNER ?= tt
 SAMPLES ?= 0
 JOBS ?= 2
 OUT ?= build/sim/$(BENCH)
+ifneq ($(filter sim,$(MAKECMDGOALS)),)
+ifndef BENCH
+$(error make sim: name the bench, as in make sim BENCH=model CORNER=ss_hot)
+endif
+endif
 sim: venv layout
-	@test -n "$(BENCH)" || { echo "make sim: name the bench, as in make sim BENCH=model CORNER=ss_hot" >&2; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(OUT)
 
 # Conditions that are not corners of the specification, outside CI; writes
