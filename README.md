@@ -178,6 +178,7 @@ everything that failed is on the pending list.
 
 ```
 make test       # Python environment in build/venv, then the measurement tests
+make sim BENCH=model CORNER=ss_hot  # one bench at one corner, run folder build/sim/BENCH
 make layout     # build/gds/quoterm_input_stage.gds from the kit's PCells (klayout)
 make signoff    # signoff run on every configuration in signoff/ (draws the layout first)
 make crossings  # conditions that are not corners, outside CI (doc/crossings.rst)
@@ -186,8 +187,19 @@ make datasheet  # the datasheet's curves, Touchstone files and the model's error
 make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does the first three on a fresh machine, as CI does. The
-Python code needs numpy, scipy (the model's bandwidth and the yield's lower
+`bash .ci/run` does the first three on a fresh machine, as CI does. The venv
+needs Python 3.12 or later, because the pinned scipy 1.18.1 installs on nothing
+older; `make venv` checks the interpreter before it builds anything, names the
+one it needs (`make venv BASE_PYTHON=/usr/bin/python3.13`), and removes a venv
+whose install failed, so a later run starts clean.
+
+The command benches (model, trim, startup and the others run by `python3 -m`)
+take python3 from PATH, so `signoff sim` typed by hand needs the venv's bin
+first on PATH. `make sim` does that: `make sim BENCH=model CORNER=ss_hot`
+runs one bench at one corner, and CONFIG, SAMPLES, JOBS and OUT can be set
+too.
+
+The Python code needs numpy, scipy (the model's bandwidth and the yield's lower
 bound), matplotlib for the plots and scikit-rf for the Touchstone files, with
 pytest for the tests. scikit-rf has no Edwards–Sinsky
 µ, so the sign-off benches write their two-port equations out in numpy.

@@ -186,8 +186,9 @@ The powerdown bench (quoterm/powerdown.py) reads every figure from
 transients, never from an op: from the powered operating point, pd rises at
 0.2 µs, holds for 2.5 µs and falls; the current is the mean over the hold's
 last 0.5 µs, which still falls slowly there, so it reads above the settled
-value. The source's centre tap is left open, then driven to 0.60 and 1.14 V,
-the window's ends; pd is also raised during the start-up ramp and released
+value. The source's centre tap is left open, then driven to 0.64 and 1.14 V,
+the ends of the window accepted at every corner, and the block wakes from
+each; pd is also raised during the start-up ramp and released
 after it, and held high from zero and released during the ramp. From the CI
 run of fab1e8a:
 
