@@ -61,10 +61,11 @@ option klu
 dc vcode 15 16 1 vshift 0 2m 2m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
+let vemf = v(emf)
 setplot const
 let emf_ratio = (dc1.vin[2] + dc1.vin[3] - dc1.vin[0] - dc1.vin[1]) / 4m
 let gain_mid = (dc1.vout[2] + dc1.vout[3] - dc1.vout[0] - dc1.vout[1]) / (dc1.vin[2] + dc1.vin[3] - dc1.vin[0] - dc1.vin[1])
-let estimate_mid = (dc1.vout[0] + dc1.vout[1]) / (2 * gain_mid) - (dc1.vin[0] + dc1.vin[1]) / 2
+let estimate_mid = (dc1.vout[0] + dc1.vout[1]) / (2 * gain_mid) - emf_ratio * (dc1.vemf[0] + dc1.vemf[1]) / 2
 
 * 2: every code, with the source on a line through the untrimmed offset at
 * the design step of 1.14 mV a code, and 0.5 mV above it. Each code then sits
@@ -78,6 +79,7 @@ alter vslope dc=$&level
 dc vcode 0 31 1 vshift 0 0.5m 0.5m
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
+let vemf = v(emf)
 setplot const
 
 * offset at every code: the input difference that nulls the output, negated
@@ -86,7 +88,7 @@ let residual_uv = vector(32)
 let code = 0
 while code < 32
   let gain = (dc2.vout[code + 32] - dc2.vout[code]) / (dc2.vin[code + 32] - dc2.vin[code])
-  let offset_mv[code] = 1000 * (dc2.vout[code] / gain - dc2.vin[code])
+  let offset_mv[code] = 1000 * (dc2.vout[code] / gain - emf_ratio * dc2.vemf[code])
   let residual_uv[code] = 1e6 * dc2.vout[code] / gain
   let code = code + 1
 end
