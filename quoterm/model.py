@@ -38,6 +38,9 @@ class NextStage:
     low frequency. fo2 is the pole that fits a2's fall at 1 GHz (the o2 node)
     and fout the pole that fits the output stage's own fall there, a23/a2. vn2
     is the differential noise density referred to o1 at 500 MHz (V/sqrt(Hz)).
+    in1 is the differential noise current that o1's loads (the trim DAC, the
+    CMFB's sense and stage 2) drive into o1 when it is held, at 500 MHz
+    (A/sqrt(Hz)).
     """
     g2: float
     c2: float
@@ -46,6 +49,7 @@ class NextStage:
     fo2: float
     fout: float
     vn2: float
+    in1: float
 
 
 def thermal(temperature_c):
@@ -93,8 +97,8 @@ def noise_contributions(stage, load, frequency, temperature_c):
     """Noise density at o1 from each source, V^2/Hz, one side.
 
     The source counts at T0 and every internal source at the circuit
-    temperature. Stage 2 onward adds its own o1-referred density, half of the
-    differential one on each side.
+    temperature. Stage 2 onward adds its own o1-referred density, and o1's
+    loads their current into o1, half of each differential density on each side.
     """
     impedance = np.linalg.inv(admittance(stage, load, frequency))
     to_o1 = {"gate": impedance[1, 0], "o1": impedance[1, 1]}
@@ -104,6 +108,7 @@ def noise_contributions(stage, load, frequency, temperature_c):
         "RF": abs(to_o1["gate"] - to_o1["o1"]) ** 2 * four_kt / stage.rf,
         "M1": abs(to_o1["o1"]) ** 2 * four_kt * stage.rn * stage.gm1 ** 2,
         "RL1": abs(to_o1["o1"]) ** 2 * four_kt / stage.rl1,
+        "o1 loads": abs(to_o1["o1"]) ** 2 * load.in1 ** 2 / 2,
         "stage 2 onward": load.vn2 ** 2 / 2,
     }
 
@@ -176,6 +181,17 @@ def offset_sigma(shares):
     return math.sqrt(sum(sigma ** 2 for sigma in shares.values()))
 
 
-def trim_step(step_current, a1, gm2):
-    """Input-referred step: the differential current one code moves at o2, 2 Iu, over A1 gm2."""
-    return step_current / (a1 * gm2)
+def o1_transresistance(stage, load):
+    """o1's fall per ampere drawn from it, one side, with the source's 50 ohm at the gate.
+
+    Part of the current returns through RF into the source: o1's move reaches
+    the gate as Rs/(Rs + RF) of itself, and the pair's gm1 - 1/RF acts on that
+    share, so the current sees Go + (gm1 - 1/RF) Rs/(Rs + RF).
+    """
+    feedback = (stage.gm1 - 1 / stage.rf) * RS / (RS + stage.rf)
+    return 1 / (output_conductance(stage, load) + feedback)
+
+
+def trim_step(step_current, stage, load):
+    """Input-referred step: the differential current one code moves at o1, 2 Iu, times o1's transresistance, over A1."""
+    return step_current * o1_transresistance(stage, load) / stage1_gain(stage, load)

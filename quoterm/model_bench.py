@@ -134,7 +134,9 @@ echo points $&points >> stage1_noise.txt
 .end
 """
 
-# Stage 2 onward, driven at o1 by sources at their op values
+# Stage 2 onward, driven at o1 by sources at their op values. The two CCVS
+# copy the sources' currents at 1 V/A, so a noise analysis reads the current
+# that o1's loads drive into the held o1.
 LATER = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
@@ -142,11 +144,13 @@ xbias ibias vbn vbc pd vdd 0 quoterm_bias
 vctl vctl 0 {vctl}
 vop o1p 0 dc {vo1p} ac 0.5
 von o1n 0 dc {vo1n} ac 0.5 180
+hop held_p 0 vop 1
+hon held_n 0 von 1
 
 """ + spice.TRIM_CODE_16 + """
 xcmfb o1p o1n vctl vbn pd vdd 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
-xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
+xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
 
 """ + spice.LOAD + """
@@ -160,6 +164,11 @@ set wr_vecnames
 wrdata later_noise.txt onoise_spectrum
 let points = length(frequency)
 echo points $&points >> later_noise.txt
+noise v(held_p, held_n) vop dec 10 100meg 1g
+setplot previous
+wrdata o1_current_noise.txt onoise_spectrum
+let points = length(frequency)
+echo points $&points >> o1_current_noise.txt
 .endc
 .end
 """
@@ -177,34 +186,27 @@ let {tag}_load_im = imag(yload)
 print {tag}_a2_re {tag}_a2_im {tag}_a23_re {tag}_a23_im {tag}_load_re {tag}_load_im
 """
 
-# Stage 2 and the DAC with o2 held: gm2 and the current one code moves
-TRANSCONDUCTANCE = HEAD + """
+# The DAC alone with o1 held: the current one code moves
+DAC_HELD = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 xbias ibias vbn vbc pd vdd 0 quoterm_bias
-vop o1p 0 dc {vo1p} ac 0.5
-von o1n 0 dc {vo1n} ac 0.5 180
-vo2p o2p 0 {vo2p}
-vo2n o2n 0 {vo2n}
+vop o1p 0 {vo1p}
+von o1n 0 {vo1n}
 
 """ + spice.TRIM_CODE_16 + """
-xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
-xdac o2p o2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
+xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
 
 .control
 set num_threads=1
 set numdgt=10
 op
-let current16 = i(vo2p) - i(vo2n)
+let current16 = i(vop) - i(von)
 print current16
 alter vt0 dc = {vdd}
 op
-let current17 = i(vo2p) - i(vo2n)
+let current17 = i(vop) - i(von)
 print current17
-alter vt0 dc = 0
-ac lin 1 {low} {low}
-let gm2_diff = abs(i(vo2p) - i(vo2n))
-print gm2_diff
 .endc
 .end
 """
@@ -350,17 +352,16 @@ def extract(folder, header, netlist, vdd, temperature):
         fo2=pole("the o2 node", abs(a2["low"]) / abs(a2["pole"])),
         fout=pole("the output stage", abs(a23["low"] / a2["low"]) / abs(a23["pole"] / a2["pole"])),
         vn2=output_noise(folder / "later_noise.txt") / abs(a23["noise"]),
+        in1=output_noise(folder / "o1_current_noise.txt"),
     )
     stage = model.Stage1(gm1=gm1, gds1=gds1, rf=rf_ohm, rl1=rl1, rn=rn, cg=cg, cf=cf, co=co)
 
-    # gm2 and the DAC's step current, o2 held
-    held = run(folder, "transconductance", TRANSCONDUCTANCE.format(**settings, title="stage 2 and DAC, o2 held"),
-               ["current16", "current17", "gm2_diff"])
-    gm2 = positive("gm2", held["gm2_diff"], "stage 2 with o2 held")
-    step_current = abs(held["current17"] - held["current16"])
+    # The DAC's step current, o1 held
+    held = run(folder, "dac_held", DAC_HELD.format(**settings, title="DAC, o1 held"), ["current16", "current17"])
+    step_current = positive("step current", abs(held["current17"] - held["current16"]), "the DAC with o1 held")
 
     transistors = transistor_figures(frequency, block, noise_frequency, inoise, op)
-    return stage, load, gm2, step_current, transistors
+    return stage, load, step_current, transistors
 
 
 # Where each parameter comes from, for the record the bench leaves
@@ -380,14 +381,14 @@ ORIGINS = {
     "fo2": "later: the single pole that fits o2 over o1 at 1 GHz",
     "fout": "later: the single pole that fits the pins over o2 at 1 GHz",
     "vn2": "later: output noise at 500 MHz over the gain from o1",
-    "gm2": "transconductance: o2 current over o1 at 1 MHz, o2 held",
-    "step_current": "transconductance: o2 current from code 16 to 17, o2 held",
+    "in1": "later: noise of the current into the held o1 at 500 MHz, read through a 1 V/A CCVS",
+    "step_current": "dac_held: o1 current from code 16 to 17, o1 held",
 }
 
 
-def record(folder, stage, load, gm2, step_current, transistors, predicted):
+def record(folder, stage, load, step_current, transistors, predicted):
     """The parameters with their origins and both sets of figures, for the budget and the datasheet."""
-    parameters = dict(vars(stage), **vars(load), gm2=gm2, step_current=step_current)
+    parameters = dict(vars(stage), **vars(load), step_current=step_current)
     text = {
         "corner": os.environ.get("SIGNOFF_CORNER"),
         "process": os.environ.get("SIGNOFF_PROCESS"),
@@ -419,7 +420,7 @@ def transistor_figures(frequency, block, noise_frequency, inoise, op):
     }
 
 
-def model_figures(stage, load, gm2, step_current, temperature):
+def model_figures(stage, load, step_current, temperature):
     bw = model.bandwidth(stage, load)
     a1 = model.stage1_gain(stage, load)
     return {
@@ -429,7 +430,7 @@ def model_figures(stage, load, gm2, step_current, temperature):
         "a1": a1,
         "s21_db": 20 * math.log10(abs(model.sdd21(stage, load, 100e6))),
         "bw_ghz": None if bw is None else bw / 1e9,
-        "step_mv": 1000 * model.trim_step(step_current, a1, gm2),
+        "step_mv": 1000 * model.trim_step(step_current, stage, load),
     }
 
 
@@ -439,14 +440,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     try:
-        stage, load, gm2, step_current, transistors = extract(folder, header, netlist, vdd, temperature)
-        predicted = model_figures(stage, load, gm2, step_current, temperature)
+        stage, load, step_current, transistors = extract(folder, header, netlist, vdd, temperature)
+        predicted = model_figures(stage, load, step_current, temperature)
     except (BenchError, spice.SimulationError, rf.MeasurementError, OSError) as problem:
         sys.exit(f"model: {problem}")
     for name, value in list(predicted.items()) + list(transistors.items()):
         if value is None:
             sys.exit(f"model: {name} has no value (Sdd21 stays within 3 dB to the end of the sweep)")
-    record(folder, stage, load, gm2, step_current, transistors, predicted)
+    record(folder, stage, load, step_current, transistors, predicted)
 
     # parameters
     print(f"gm1_ms = {1000 * stage.gm1:.5g}")
@@ -463,7 +464,9 @@ def main():
     print(f"fo2_ghz = {load.fo2 / 1e9:.5g}")
     print(f"fout_ghz = {load.fout / 1e9:.5g}")
     print(f"vn2_nv = {1e9 * load.vn2:.5g}")
-    print(f"gm2_ms = {1000 * gm2:.5g}")
+    print(f"in1_pa = {1e12 * load.in1:.5g}")
+    print(f"step_current_ua = {1e6 * step_current:.5g}")
+    print(f"o1_transresistance_ohm = {model.o1_transresistance(stage, load):.5g}")
 
     # model beside transistors
     for name, model_name in MODEL_NAMES.items():

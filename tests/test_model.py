@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from quoterm import model, model_bench, rf
@@ -18,7 +19,7 @@ def hand_stage(**changes):
 
 
 def quiet_load(**changes):
-    values = dict(g2=0.0, c2=0.0, a2=1.0, a23=1.0, fo2=1e15, fout=1e15, vn2=0.0)
+    values = dict(g2=0.0, c2=0.0, a2=1.0, a23=1.0, fo2=1e15, fout=1e15, vn2=0.0, in1=0.0)
     values.update(changes)
     return model.NextStage(**values)
 
@@ -43,6 +44,7 @@ def test_each_contribution_by_hand():
     assert parts["M1"] / unit == pytest.approx(125, rel=1e-9)
     assert parts["RL1"] / unit == pytest.approx(25, rel=1e-9)
     assert parts["stage 2 onward"] == 0
+    assert parts["o1 loads"] == 0
 
 
 def test_internal_sources_follow_the_circuit_temperature():
@@ -57,6 +59,17 @@ def test_stage_two_noise_adds_through_the_source_gain():
     factor = model.noise_factor(hand_stage(), quiet_load(vn2=vn2), 1.0, AT_T0)
     source = 200 * 4 * model.BOLTZMANN * model.T0
     assert factor == pytest.approx(HAND_F + (vn2 ** 2 / 2) / source, rel=1e-9)
+
+
+def test_o1_load_current_adds_through_the_o1_impedance():
+    # o1 sees 50 ohm from o1. A differential 10 pA/sqrt(Hz) puts 5e-23 A^2/Hz on a side,
+    # 1.25e-19 V^2/Hz at o1.
+    in1 = 10e-12
+    parts = model.noise_contributions(hand_stage(), quiet_load(in1=in1), 1.0, AT_T0)
+    assert parts["o1 loads"] == pytest.approx(50 ** 2 * in1 ** 2 / 2, rel=1e-9)
+    factor = model.noise_factor(hand_stage(), quiet_load(in1=in1), 1.0, AT_T0)
+    source = 200 * 4 * model.BOLTZMANN * model.T0
+    assert factor == pytest.approx(HAND_F + 1.25e-19 / source, rel=1e-9)
 
 
 def test_expression_is_exact_at_high_loop_gain():
@@ -127,9 +140,28 @@ def test_bandwidth_of_gate_pole():
     assert abs(model.sdd21(stage, quiet_load(), bandwidth)) == pytest.approx(reference * 10 ** (-3 / 20), rel=1e-6)
 
 
+# At o1 the hand stage has Go = 1/100 + 1/300 = 13.33 mS and A1 = 46.67/13.33 = 3.5.
+# The gate takes 50/350 of o1's move, so the pair adds 46.67 mS x 50/350 = 6.67 mS
+# and a current drawn from o1 sees 1/20 mS = 50 ohm, the Z22 of the worked matrix.
+def test_o1_transresistance_by_hand():
+    assert model.o1_transresistance(hand_stage(), quiet_load()) == pytest.approx(50.0, rel=1e-12)
+
+
+def test_o1_transresistance_matches_the_half_circuit():
+    stage, load = hand_stage(gds1=2e-3), quiet_load(g2=4e-3)
+    impedance = np.linalg.inv(model.admittance(stage, load, 0.0))
+    assert model.o1_transresistance(stage, load) == pytest.approx(impedance[1, 1].real, rel=1e-12)
+
+
 def test_trim_step():
-    # 2 Iu of 2 uA against A1 2.5 and gm2 20 mS is 40 uV at the input
-    assert model.trim_step(2e-6, 2.5, 0.02) == pytest.approx(40e-6, rel=1e-12)
+    # 2 Iu of 2 uA into 50 ohm moves o1 by 100 uV, which A1 of 3.5 refers to 28.57 uV at the input
+    assert model.trim_step(2e-6, hand_stage(), quiet_load()) == pytest.approx(2e-6 * 50 / 3.5, rel=1e-12)
+
+
+def test_trim_step_falls_with_the_load_on_o1():
+    # g2 of 10 mS: Go 23.33 mS, A1 2.0, the pair adds 6.67 mS, so 1/30 mS over 2.0 per ampere
+    step = model.trim_step(2e-6, hand_stage(), quiet_load(g2=0.01))
+    assert step == pytest.approx(2e-6 / 0.03 / 2.0, rel=1e-12)
 
 
 def test_offset_sigma_adds_in_power():
