@@ -2,8 +2,9 @@
 .subckt quoterm_output_stage i3p i3n outp outn vbn vdd vss
 
 * pair
-* 12 instances of 25 um a side: 300 um at 2.65 mA sits near gm/Id 13 (35 mS),
-* wider than before to win back the gain that the degeneration gives up
+* 10 instances of 25 um a side: 250 um at 2.65 mA sits near gm/Id 12 (33 mS).
+* Twelve gave 35 mS, but their gates on o2 held ss_cold to 1.21 GHz. Ten
+* reach 1.30 GHz for 0.4 dB of gain.
 XM3A1 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3A2 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3A3 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
@@ -14,8 +15,6 @@ XM3A7 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3A8 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3A9 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3A10 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
-XM3A11 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
-XM3A12 outn i3p srca vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B1 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B2 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B3 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
@@ -26,11 +25,9 @@ XM3B7 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B8 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B9 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 XM3B10 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
-XM3B11 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
-XM3B12 outp i3n srcb vss sg13_lv_nmos w=25u l=0.13u ng=5
 
 * degeneration
-* 8 ohm between the split tails: gm R/2 of about 0.16 keeps the pair linear
+* 8 ohm between the split tails: gm R/2 of about 0.13 keeps the pair linear
 * until one side cuts off, for 1.2 dB of A3. No quiescent current flows in
 * it, so it costs no headroom.
 XRS srca srcb vss rppd w=35u l=0.8u
