@@ -193,5 +193,5 @@ def o1_transresistance(stage, load):
 
 
 def trim_step(step_current, stage, load):
-    """Input-referred step: the differential current one code moves at o1, 2 Iu, times o1's transresistance, over A1."""
+    """Input-referred step: 2 Iu moved at o1, times o1's transresistance, over A1."""
     return step_current * o1_transresistance(stage, load) / stage1_gain(stage, load)

@@ -158,8 +158,9 @@ def test_trim_step():
     assert model.trim_step(2e-6, hand_stage(), quiet_load()) == pytest.approx(2e-6 * 50 / 3.5, rel=1e-12)
 
 
-def test_trim_step_falls_with_the_load_on_o1():
-    # g2 of 10 mS: Go 23.33 mS, A1 2.0, the pair adds 6.67 mS, so 1/30 mS over 2.0 per ampere
+def test_trim_step_with_stage_two_on_o1():
+    # With 10 mS of g2, Go is 23.33 mS and A1 is 2.0. The pair still adds 6.67 mS,
+    # so o1 sees 1/30 mS and the step is 2 uA x 33.3 ohm / 2.0.
     step = model.trim_step(2e-6, hand_stage(), quiet_load(g2=0.01))
     assert step == pytest.approx(2e-6 / 0.03 / 2.0, rel=1e-12)
 
