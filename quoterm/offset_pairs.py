@@ -81,13 +81,13 @@ APART = """* quoterm offset shares, blocks apart
 .include {header}
 .include {netlist}
 
-.subckt quoterm_apart ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
+.subckt quoterm_apart ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d1p d1n
 + trim0 trim1 trim2 trim3 trim4 i3p i3n outp outn vdd vss
 XBIAS ibias vbn vbc pd vdd vss quoterm_bias
 XIN s1inp s1inn s1p s1n vctl vbn pd vdd s1vss quoterm_input_stage
 XCMFB c1p c1n vctl vbn pd vdd vss quoterm_cmfb
 XGAIN i2p i2n o2p o2n vbn vdd vss quoterm_gain_stage
-XDAC d2p d2n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss quoterm_trim_dac
+XDAC d1p d1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss quoterm_trim_dac
 XOUT i3p i3n outp outn vbn vdd vss quoterm_output_stage
 .ends quoterm_apart
 
@@ -144,13 +144,12 @@ bz1n c1n 0 i = {test} * (abs(v(case) - 2) < 0.5)
 vc2 c2 0 0.9
 b2p i2p c2 v = {half_step} * (abs(v(case) - 1) < 0.5)
 b2n c2 i2n v = {half_step} * (abs(v(case) - 1) < 0.5)
-bz2p 0 o2p i = {test} * (abs(v(case) - 2) < 0.5)
-bz2n o2n 0 i = {test} * (abs(v(case) - 2) < 0.5)
-* the DAC on o2, or held at the whole block's o2 common mode
-vdacp d2p dacp 0
-vdacn d2n dacn 0
-sattp dacp o2p 0 case switch_low
-sattn dacn o2n 0 case switch_low
+* the DAC on o1, or held at the whole block's o1 common mode while the pair is
+* off, so that RL1 carries none of its current then
+vdacp d1p dacp 0
+vdacn d1n dacn 0
+sattp dacp c1p 0 case switch_low
+sattn dacn c1n 0 case switch_low
 sholdp dacp hold case 0 switch_high
 sholdn dacn hold case 0 switch_high
 vhold hold 0 0.9
@@ -163,7 +162,7 @@ b3n c3 i3n v = {half_step} * (abs(v(case) - 1) < 0.5)
 rlp outp lmid 50
 rln lmid outn 50
 
-xdut ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d2p d2n
+xdut ibias pd s1inp s1inn s1p s1n s1vss c1p c1n vctl vbn vbc i2p i2n o2p o2n d1p d1n
 + trim0 trim1 trim2 trim3 trim4 i3p i3n outp outn vdd 0 quoterm_apart
 .end
 """
@@ -196,7 +195,6 @@ APART_VECTORS = {
     "s_out_1": (1, "v(outp) - v(outn)"),
     "s_i3_1": (1, "v(i3p) - v(i3n)"),
     "s_o1_z": (2, "v(s1p) - v(s1n)"),
-    "s_o2_z": (2, "v(o2p) - v(o2n)"),
     # RL1 carries the o1 port's current and RF's; the pair's drain adds only its leakage
     "s_rl1n": (3, "(v(vdd) - v(s1n)) / (i(vo1n) + i(vrfp))"),
     "s_rl1p": (3, "(v(vdd) - v(s1p)) / (i(vo1p) + i(vrfn))"),
@@ -234,7 +232,7 @@ def control_steps(apart_deck):
     for suffix, temperature in TEMPERATURES.items():
         name_tag = tag(suffix)
         steps += [f"* blocks apart at {temperature} C", f"alter vc2 dc = $vcm1_{name_tag}",
-                  f"alter vc3 dc = $vcm2_{name_tag}", f"alter vhold dc = $vcm2_{name_tag}"]
+                  f"alter vc3 dc = $vcm2_{name_tag}", f"alter vhold dc = $vcm1_{name_tag}"]
         steps += sweep(temperature, APART_VECTORS, name_tag) + [""]
     return steps
 
@@ -275,10 +273,9 @@ def shares(values, suffix):
     gain2 = (get("s_o2_1") - get("s_o2_0")) / (get("s_i2_1") - get("s_i2_0"))
     gain3 = (get("s_out_1") - get("s_out_0")) / (get("s_i3_1") - get("s_i3_0"))
 
-    # Half-circuit impedances at o1 and o2, from the test current into one
-    # side and out of the other
+    # Half-circuit impedance at o1, from the test current into one side and
+    # out of the other
     impedance1 = (get("s_o1_z") - get("s_o1_0")) / (2 * TEST_AMPS)
-    impedance2 = (get("s_o2_z") - get("s_o2_0")) / (2 * TEST_AMPS)
 
     # RL1's mismatch acts as a source of (RL1A - RL1B) I in series with the
     # loads, which reaches o1 through the divider impedance1 / RL1.
@@ -290,13 +287,14 @@ def shares(values, suffix):
                          f"{current:.3g} A, so the RL1 values are not clean")
     rl1 = impedance1 / load * (load_n - load_p) * current / gain1
 
-    # The DAC's Norton current at code 16, ports held at the o2 common mode. It
-    # draws -i(vdacp) from o2p and -i(vdacn) from o2n.
-    dac_o2 = impedance2 * (get("s_dacp") - get("s_dacn"))
+    # The DAC's Norton current at code 16, ports held at the o1 common mode. It
+    # draws -i(vdacp) from o1p and -i(vdacn) from o1n. Stage 1's o1 offset is
+    # read with the DAC on o1, so the DAC's part comes off it.
+    dac_o1 = impedance1 * (get("s_dacp") - get("s_dacn"))
 
-    stage1 = get("s_o1_0") / gain1
-    dac = dac_o2 / gain2 / gain1
-    stage2 = (get("s_o2_0") - gain2 * get("s_i2_0")) / gain2 / gain1 - dac
+    dac = dac_o1 / gain1
+    stage1 = get("s_o1_0") / gain1 - dac
+    stage2 = (get("s_o2_0") - gain2 * get("s_i2_0")) / gain2 / gain1
     stage3 = (get("s_out_0") - gain3 * get("s_i3_0")) / gain3 / (gain1 * gain2)
 
     # Stage 1 alone must repeat stage 1 in the whole block: the o1 nets carry

@@ -172,13 +172,14 @@ def bench_values(**changes):
         # whole block: gain 9, 1 mV at the pins, steps 1.1 and 1.2 mV
         "w_out0": 9e-3, "w_in0": 0.0, "w_out1": 18e-3, "w_in1": 1e-3, "w_out17": 9e-3 - 9.9e-3,
         "w_out15": 9e-3 + 10.8e-3, "w_o1": 1e-3,
-        # stage 1: gain 2, 1 mV at o1, 40 ohm a side at o1
+        # stage 1: gain 2, 1 mV at o1 with the DAC on it, 40 ohm a side at o1,
+        # 2 uA more out of the DAC's o1p port
         "s_pin_0": 0.0, "s_pin_1": 1e-3, "s_o1_0": 1e-3, "s_o1_1": 3e-3, "s_o1_z": 1e-3 + 2 * 10e-6 * 40,
         "s_rl1n": 75.03, "s_rl1p": 74.97, "s_drop_n": 0.3, "s_drop_p": 0.3, "s_leak": 1e-9,
         "s_rfp": 1e-6, "s_rfn": -1e-6,
-        # stage 2: gain 3, 0.3 mV at o2, 50 ohm a side, 2 uA more out of the DAC's o2p port
-        "s_i2_0": 0.0, "s_i2_1": 1e-3, "s_o2_0": 0.3e-3, "s_o2_1": 3.3e-3, "s_o2_z": 0.3e-3 + 2 * 10e-6 * 50,
         "s_dacp": 2e-6, "s_dacn": 0.0,
+        # stage 2: gain 3, 0.3 mV at o2
+        "s_i2_0": 0.0, "s_i2_1": 1e-3, "s_o2_0": 0.3e-3, "s_o2_1": 3.3e-3,
         # output stage: gain 1.5, 0.6 mV at the output
         "s_i3_0": 0.0, "s_i3_1": 1e-3, "s_out_0": 0.6e-3, "s_out_1": 2.1e-3,
     }
@@ -192,14 +193,14 @@ def test_shares_known_answer():
     assert figures["step_up_mv"] == pytest.approx(1.1)
     assert figures["step_down_mv"] == pytest.approx(1.2)
     assert figures["step_mv"] == pytest.approx(1.15)
-    assert figures["vos_stage1_mv"] == pytest.approx(0.5)
+    # 40 ohm x 2 uA = 0.08 mV at o1, over a gain of 2
+    assert figures["vos_dac_mv"] == pytest.approx(0.04)
+    assert figures["vos_stage1_mv"] == pytest.approx(0.5 - 0.04)
     # (75.03 - 74.97) ohm x 4 mA through 40 / 75 of the load, over a gain of 2
     current = (0.3 / 75.03 + 0.3 / 74.97) / 2
     assert figures["vos_rl1_mv"] == pytest.approx(1000 * 40 / 75 * 0.06 * current / 2)
-    assert figures["vos_pair1_mv"] == pytest.approx(0.5 - figures["vos_rl1_mv"])
-    # 50 ohm x 2 uA = 0.1 mV at o2, over gains 3 and 2
-    assert figures["vos_dac_mv"] == pytest.approx(0.1 / 6)
-    assert figures["vos_stage2_mv"] == pytest.approx(0.3 / 6 - 0.1 / 6)
+    assert figures["vos_pair1_mv"] == pytest.approx(0.46 - figures["vos_rl1_mv"])
+    assert figures["vos_stage2_mv"] == pytest.approx(0.3 / 6)
     assert figures["vos_stage3_mv"] == pytest.approx(0.6 / 1.5 / 6)
     assert figures["vos_sum_mv"] == pytest.approx(0.5 + 0.3 / 6 + 0.4 / 6)
     assert figures["rf_ua"] == pytest.approx(1.0)
