@@ -227,3 +227,58 @@ The current is subthreshold leakage of the lv tails (about 1700 um at
 L = 0.5 um) and of the 1920 um header at L = 0.13 um, with vbn and vctl at
 vss. Every corner of the specification holds the 10 uA rows. The case is on
 the pending list.
+
+Trim steps with the DAC on o1
+-----------------------------
+
+The DAC now injects at o1, with its drive on rppd alone (failure note "Trim
+drive on one resistor layer, DAC on o1"), so trim_steps was run again at
+every crossing and at typical, 1.26 V, -20 C. The run went on 2026-12-24 from
+08:30 to 08:49 UTC on branch h1 at commit 968ce74, input stage extracted:
+
+.. code-block:: none
+
+   signoff sim signoff/crossings/quoterm_crossings.toml trim_steps --samples 0 --corner ff_hot_1v14,ff_hot_1v26 --at temp=100 -j 2
+   signoff sim signoff/crossings/quoterm_crossings.toml trim_steps --samples 0 --corner tt_1v14,tt_1v26 --at temp=27 -j 2
+   signoff sim signoff/crossings/quoterm_crossings.toml trim_steps --samples 0 --corner ff_cold_wcs,ss_cold_bcs --at temp=-20 -j 2
+   signoff sim signoff/quoterm.toml trim_steps --corner tt --at vdd=1.26 --at temp=-20 --samples 0
+
+Every step lies between 1.111 and 1.203 mV and every range is at least
+±17.30 mV, so no row is missed and each keeps at least 1.8% on the 1.225 mV
+that the DAC aims for. The largest step is again at typical, 1.26 V, -20 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least step (mV)
+     - Largest step (mV)
+     - Range (mV)
+   * - ff_hot_1v14, 100 C
+     - 1.111
+     - 1.126
+     - ±17.30
+   * - ff_hot_1v26, 100 C
+     - 1.127
+     - 1.142
+     - ±17.55
+   * - tt_1v14, 27 C
+     - 1.125
+     - 1.146
+     - ±17.55
+   * - tt_1v26, 27 C
+     - 1.150
+     - 1.172
+     - ±17.95
+   * - ff_cold_wcs, -20 C
+     - 1.137
+     - 1.163
+     - ±17.77
+   * - ss_cold_bcs, -20 C
+     - 1.121
+     - 1.148
+     - ±17.52
+   * - typical, 1.26 V, -20 C
+     - 1.176
+     - 1.203
+     - ±18.37
