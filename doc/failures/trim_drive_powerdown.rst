@@ -11,7 +11,10 @@ Cause
 The drive's lower leg now returns a seventh of its conductance (XRC, about
 102 kohm) to drive_bias. With vbn and vbc clamped the copies are off, but the
 resistor chain to vss still pulls drive_bias down, so the PMOS diodes and
-their copies into the diode XMG1 conduct a few microamperes each.
+their copies into the diode XMG1 conduct a few microamperes each. With XRC's
+far end left open (a diagnosis run, not kept) the same command read
+pd_supply 9.30 uA and pd_current 9.78 uA, so the leg carries about 11 uA of
+the leak. The rest against 5.1 uA comes from the wider units and return.
 
 Next step
 ---------
