@@ -34,7 +34,7 @@ xbias ibias vbn vbc pd vdd 0 quoterm_bias
 xin inp inn o1p o1n ctl_in vbn pd vdd_stage1 0 quoterm_input_stage
 xcmfb o1p o1n ctl_out vbn pd vdd_cmfb 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
-xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
+xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
 
 * Tian probe: series voltage and shunt current, each driven in its own run

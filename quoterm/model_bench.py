@@ -150,7 +150,7 @@ hon held_n 0 von 1
 """ + spice.TRIM_CODE_16 + """
 xcmfb o1p o1n vctl vbn pd vdd 0 quoterm_cmfb
 xgain o1p o1n o2p o2n vbn vdd 0 quoterm_gain_stage
-xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
+xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd 0 quoterm_trim_dac
 xout o2p o2n outp outn vbn vdd 0 quoterm_output_stage
 
 """ + spice.LOAD + """
@@ -195,7 +195,7 @@ vop o1p 0 {vo1p}
 von o1n 0 {vo1n}
 
 """ + spice.TRIM_CODE_16 + """
-xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd 0 quoterm_trim_dac
+xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd 0 quoterm_trim_dac
 
 .control
 set num_threads=1

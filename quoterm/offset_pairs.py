@@ -87,7 +87,7 @@ XBIAS ibias vbn vbc pd vdd vss quoterm_bias
 XIN s1inp s1inn s1p s1n vctl vbn pd vdd s1vss quoterm_input_stage
 XCMFB c1p c1n vctl vbn pd vdd vss quoterm_cmfb
 XGAIN i2p i2n o2p o2n vbn vdd vss quoterm_gain_stage
-XDAC d1p d1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss quoterm_trim_dac
+XDAC d1p d1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd vss quoterm_trim_dac
 XOUT i3p i3n outp outn vbn vdd vss quoterm_output_stage
 .ends quoterm_apart
 

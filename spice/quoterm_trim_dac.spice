@@ -1,5 +1,5 @@
 * quoterm 5-bit offset trim DAC
-.subckt quoterm_trim_dac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc vdd vss
+.subckt quoterm_trim_dac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd vss
 
 * bit inverters
 * near-minimum, static loads only
@@ -134,7 +134,10 @@ XRB gate_low drive_tap vss rppd w=1u l=63.7u ; 16.5 kohm
 XRC1 gate_low return1 vss rppd w=1u l=98.2u ; four of 25 kohm
 XRC2 return1 return2 vss rppd w=1u l=98.2u
 XRC3 return2 return3 vss rppd w=1u l=98.2u
-XRC4 return3 drive_bias vss rppd w=1u l=98.2u
+XRC4 return3 return4 vss rppd w=1u l=98.2u
+* 10 um at Vgs near 0.55 V is under 1 kohm, 1% of the leg. It opens the leg in
+* power-down, where the leg alone drew about 11 uA through the drive's mirrors.
+XRCS drive_bias pd_n return4 vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * pair
 * Four instances of 80 um / 1 um a side at 148 and 60 uA sit at gm/Id 22. The
@@ -184,6 +187,21 @@ XUD2 unit unit vss vss sg13_lv_nmos w=33.6u l=4u ng=6
 * 0.6 pF each keeps reference noise off o1 at the end codes
 XCU unit vss cap_cmim w=20u l=20u
 XCP pgate vdd cap_cmim w=20u l=20u
+
+* power-down
+* On o1 the return sees the header's open top, so a leaking pgate would drive
+* its current through RF into the source. In power-down pgate, the drive's
+* mirrors and the pair's diodes go to vdd and the unit gate to vss. The long
+* first inverter keeps its crowbar current small with pd at 0.3 or 0.7 vdd.
+XPDN pd_n pd vss vss sg13_lv_nmos w=0.5u l=2u ng=1
+XPDP pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
+XPBN pd_on pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFP pgate pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFB drive_bias pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFL drain_left pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFR drain_right pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XOFFU unit pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * wire loads
 XCW1 o1p vss cparasitic c=10f

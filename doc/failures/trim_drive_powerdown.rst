@@ -21,3 +21,15 @@ Next step
 The leg must open in power-down, or drive_bias must be held at vdd with the
 leg taken off it. The DAC has no pd pin, so this needs a gated return or a
 switch driven from vbn's clamp. The row stays open until then.
+
+Fix
+---
+The DAC takes pd as a port. A long inverter and a buffer give pd_n and pd_on,
+an NMOS switch (10 um / 0.13 um, gate on pd_n) opens the leg in power-down,
+and small PMOS pull-ups take pgate, drive_bias and the pair's diodes to vdd
+while an NMOS takes the unit gate to vss. On o1 the return also sees the
+header's open top, so a leaking pgate had driven its current through RF
+into the source. `signoff sim signoff/quoterm.toml powerdown --corner
+ss_hot,ss_hot_wcs,tt --samples 0` on the fix then read pd_supply 2.44 uA and
+pd_current 5.52 uA at ss_hot (row 10 uA), wake 0.276 us at ss_hot_wcs, and
+trim_steps at tt and ss_cold was unchanged (1.138 mV at tt, 27 C).
