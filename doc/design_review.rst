@@ -347,6 +347,81 @@ named here.
        common mode printed by the function bench; a p1db test on a soft
        limiter at the bench's own steps.
 
+Findings on the power-down, trim-range and output-swing landing
+---------------------------------------------------------------
+
+A later review read the landed block and reran its own DC sweep. Every case
+was then run here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - RF's metal was sized for the source's common-mode current alone, while
+       a fully switched stage drives RF too (2.16 to 2.88 mA a side against
+       1.92 mA with the margin).
+     - high
+     - Fixed. The rf_current bench sweeps the source difference to ±1.0 V at
+       ff, 1.26 V, 100 °C, bcs, with the tap at 0.64 and 1.14 V. RF drew
+       3.67 mA a side at most (DAC on o1, end code, tap 1.14 V), and RF's
+       heads, landings and the inp/inn buses are sized for it. Least margin
+       1.31 (the inp/inn bus). The stage's own sign-off ended in SIGNOFF
+       PASS on the new drawing.
+     - doc/input_stage_currents.rst, with the sweep's run named; the input
+       stage's analog configuration; every whole-block row in the CI run of
+       8b80b02.
+   * - 27
+     - The trim step rested on rsil, rppd and rhigh, which the kit's
+       statistical model varies apart; with rsil 3σ high and rhigh 3σ low the
+       largest step reached 1.255 mV.
+     - high
+     - Fixed. The DAC now injects at o1 and its drive's divider is rppd
+       alone, with the temperature slope from the tracked current. No
+       netlist holds rsil. With rppd and rhigh 3σ apart either way the step
+       reads 1.138 to 1.160 mV and the range ±17.75 mV at least.
+     - trim_step_max_skew, trim_step_min_skew and the two range skew rows
+       (trim_steps_skew bench, tt, 27 °C).
+   * - 28
+     - The trim-step crossings were closed on a run of an older DAC.
+     - medium
+     - Rerun on the DAC at o1 at the six crossings and at typical, 1.26 V,
+       −20 °C: steps 1.111 to 1.203 mV, ranges ±17.30 mV at least, no miss.
+     - doc/crossings.rst, "Trim steps with the DAC on o1".
+   * - 29
+     - The output common mode quoted to the next stage was not the measured
+       least (0.972 V at ff, 1.14 V, 100 °C, bcs).
+     - medium
+     - Quoted as measured. The least over the corners and crossings is
+       0.973 V at that crossing (0.993 V at the corners). Holding 0.99 V by
+       feeding part of the output tail from the pin current left P1dB
+       0.08 dB of margin and was not taken.
+     - function bench at the corners and at the crossings (commit d4d6233);
+       the datasheet's operating conditions.
+   * - 30
+     - The power-down measurement code had no tests.
+     - medium
+     - Fixed. The figure-taking code is a function of its own, tested on
+       signals with known answers, worsts in both orders, and a missing,
+       truncated and garbled wrdata file, each of which fails.
+     - tests/test_powerdown.py.
+
+The lesser points were taken too: the power-down tap and the rows' text say
+0.64 V, the window's least common end; wake-up is run with the source
+floating and with its tap at 0.64 and 1.14 V; the input level reads 0.799 to
+0.949 V; `make venv` checks for Python 3.12 or later and removes a venv whose
+install failed; and `make sim` runs one bench with the venv on PATH.
+
+Moving the DAC to o1 also moved its power-down: o1's return sees the
+header's open top, so a leaking return drove its current through RF into the
+source, and the one-layer drive's leg to drive_bias conducted. The DAC now
+has its own pd buffer (failure note "Trim drive conducts in power-down").
+
 Findings on the model
 ---------------------
 
