@@ -309,13 +309,13 @@ named here.
      - A reference pair at the signal pairs' geometry would break the step's
        mismatch.
      - high
-     - Fixed for the pair, still open for the largest step (listed). The
-       pair is four 80 um / 1 um instances a side, the corner tracking comes
-       from its drive, and the PMOS mirrors run at L = 2 um. The range rows
-       hold over the samples (least 16.09 mV, ff_cold), but the largest step
-       reads 1.263 mV at tt, sample 13, against 1.25 mV, after three
-       recorded attempts (failure note "Largest trim step over mismatch,
-       extracted input stage").
+     - Fixed. The pair is four 80 um / 1 um instances a side, the corner
+       tracking comes from its drive, and the PMOS mirrors run at L = 2 um.
+       With the DAC on o1 the end codes' excess is gone, and over the
+       samples the largest step reads 1.227 mV (tt, sample 22) and the least
+       range 16.56 mV (ss_cold, sample 10), CI run of 8b80b02. On o2 it had
+       read 1.263 mV after three recorded attempts (failure note "Largest
+       trim step over mismatch, extracted input stage").
      - trim_step_min_mismatch, trim_step_max_mismatch and the range mismatch
        rows (30 samples at tt, ss_cold and ff_cold, 27 C).
    * - 23

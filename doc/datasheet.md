@@ -24,17 +24,25 @@ pd ------- power-down: the reference, the CMFB and the header at RL1's top
 The first stage matches the source. Its input resistance is
 (RF + RL')/(1 + gm1·RL'), with RL' = RL1 in parallel with the pair's output
 resistance and the next stage's load, about 75 Ω a side at typical. The second
-stage adds gain and carries the trim DAC, and the output pair drives the load
+stage adds gain, the trim DAC steers its units into the first stage's outputs, and the output pair drives the load
 through 50 Ω back-termination a side. A common-mode feedback amplifier holds
 o1's common mode, and through RF the input's. The bias cell turns the pin's
 current into one that rises with temperature and with falling sheet
 resistance, which keeps the gain within about 1.3 dB over the corners.
 
+The trim DAC now injects at o1 with its drive on rppd alone, and the output
+pair is 10 instances a side. The table of rows, the operating conditions and
+power-down are of this circuit. The curves, the Touchstone-based figures, the
+eye, the error budget and the trim yield below still come from `make
+datasheet` and `make yield` on the circuit of fab1e8a (DAC on o2, 12 output
+instances a side), as each section says, and have not been made again; they
+are on the pending list.
+
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | Differential input, 100 Ω matched, DC-coupled. The block sets its own input common mode (0.81 to 0.95 V over the corners) |
+| inp, inn | input | Differential input, 100 Ω matched, DC-coupled. The block sets its own input common mode (0.799 to 0.949 V over the corners) |
 | outp, outn | output | Differential output, 50 Ω back-terminated a side, in phase with the input |
 | ibias | input | 100 µA sourced into the pin from the supply side. In power-down the current flows into the vbc clamp, and the pin sits at 67 to 84 mV over the corners |
 | pd | input | Power-down, 1.2 V CMOS: high (at least 0.7·vdd) powers the block down, low (at most 0.3·vdd) runs it. Both outputs then sit at vdd with no difference; see Power-down |
@@ -51,10 +59,10 @@ differential input, referred to the pins with the 50 Ω-a-side source in place.
 | Supply vdd | 1.14 to 1.26 V |
 | Temperature | −20 to 100 °C |
 | Bias current into ibias | 100 µA, sourced from vdd |
-| Source | 100 Ω differential (50 Ω a side), DC-coupled |
+| Source | 100 Ω differential (50 Ω a side), DC-coupled; the input stage's metal is sized for a steady difference of at most 1.0 V from it (0.73 to 0.78 V at the pins), with its centre tap anywhere from 0.64 to 1.14 V (RF then carries up to 3.67 mA a side at ff, 1.26 V, 100 °C) |
 | Source common mode | 0.64 to 1.14 V at every corner; per corner below |
 | Load | 100 Ω between outp and outn, centre tap open, 100 fF a pin (the only load the benches run) |
-| Output common mode | 0.99 (ss_hot) to 1.12 V (ff_cold), 1.03 V at ss_cold (function bench, CI run of fab1e8a); the next stage must accept it |
+| Output common mode | 0.973 V (ff, 1.14 V, 100 °C, bcs) to 1.126 V (ff_cold_wcs) over the corners and crossings, 0.993 V (ss_hot) least at the corners (function bench, commit d4d6233); the next stage must accept it |
 | pd | at most 0.3·vdd to run, at least 0.7·vdd to power down |
 | Trim code | held static; the search is done by the system at 27 °C |
 
@@ -283,7 +291,7 @@ alone at the whole block's operating point:
 | Cg, Cf, Co | input stage with gates and o1 held, the imaginary parts at 500 MHz |
 | Rn | input stage with its gates held and o1 free, o1 noise at 500 MHz less RL1 and RF, over 4kT·gm1² |
 | g2, c2, A2, A23, fo2, fout, vn2 | stage 2 onward driven at o1: the load on o1, the gains to o2 and to the pins, the single pole that fits o2 over o1 at 1 GHz (fo2) and the one that fits the pins over o2 (fout), and the noise referred to o1 |
-| gm2, 2·Iu | stage 2 and the DAC with o2 held: the transconductance, and the current one code moves |
+| 2·Iu | the DAC with o1 held: the current one code moves |
 
 The noise figure solves the two-node half circuit (gate and o1) exactly, with
 the source at 290 K and every internal source at the circuit temperature, and
@@ -292,7 +300,8 @@ specification's high-loop-gain expression
 F ≈ 1 + Rs/RF + (Rn/Rs)(1 + Rs/RF)² is printed beside it, and reads about
 0.7 dB low at typical. The bandwidth comes from the two-pole stage-1 loop and
 the o2 and output poles, solved for its −3 dB point with scipy's brentq; the
-trim step from 2·Iu/(A1·gm2). Each run leaves model.json with
+trim step from 2·Iu times o1's transresistance over A1, with the share of the
+current that returns through RF into the source. Each run leaves model.json with
 every parameter and where it came from. Rn holds the gate resistance's noise
 as well as the channel's, so M1 in the noise budget below is the two
 together.
