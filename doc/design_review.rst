@@ -313,7 +313,7 @@ named here.
        tracking comes from its drive, and the PMOS mirrors run at L = 2 um.
        With the DAC on o1 the end codes' excess is gone, and over the
        samples the largest step reads 1.227 mV (tt, sample 22) and the least
-       range 16.56 mV (ss_cold, sample 10), CI run of 8b80b02. On o2 it had
+       range 16.56 mV (ss_cold, sample 10), CI run of ad4efb9. On o2 it had
        read 1.263 mV after three recorded attempts (failure note "Largest
        trim step over mismatch, extracted input stage").
      - trim_step_min_mismatch, trim_step_max_mismatch and the range mismatch
@@ -375,7 +375,7 @@ was then run here.
        PASS on the new drawing.
      - doc/input_stage_currents.rst, with the sweep's run named; the input
        stage's analog configuration; every whole-block row in the CI run of
-       8b80b02.
+       ad4efb9.
    * - 27
      - The trim step rested on rsil, rppd and rhigh, which the kit's
        statistical model varies apart; with rsil 3σ high and rhigh 3σ low the

@@ -56,7 +56,10 @@ The other blocks are schematics with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a fresh
-clone of commit 8b80b02 on 2026-12-24, each at the five corners of the
+clone of commit ad4efb9 on 2026-12-24, the commit before the DAC's power-down
+fix, whose only misses were pd_supply and pd_current (12 to 20.5 µA); the
+power-down figures are from `signoff sim signoff/quoterm.toml powerdown
+--corner ss_hot,ss_hot_wcs,tt` on the fix (commit 8b80b02). Figures are each at the five corners of the
 specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says
 otherwise, or over the 30 mismatch samples at tt. The input stage is its
 extracted layout in every run, marked "extracted"; the other blocks are
@@ -118,7 +121,7 @@ Sdd21. The DAC's 40% larger unit current costs 0.53 mW at typical.
 
 Power-down, with pd at 0.7·vdd, read from transients that start at the
 powered operating point (powerdown bench, every corner): supply current into
-vdd 0.7 to 2.4 µA, and 5.5 µA at most with the source's current added and the
+vdd 0.7 to 2.4 µA at tt, ss_hot and ss_hot_wcs, and 5.5 µA at most with the source's current added and the
 centre tap at either end of the window, 0.64 or 1.14 V (row 10 µA); wake-up
 to within 5 mV on every bias node and 1% of the supply current in 0.19 to
 0.28 µs with the source floating and with the tap at either end (row 1 µs);
