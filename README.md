@@ -170,7 +170,7 @@ ss_hot_wcs, 0.64 to 1.14 V at ss_cold and 0.35 to 1.14 V at ff_cold (where the
 sweep ended at 600 mV below without a failure), so a source common mode of
 0.64 to 1.14 V is accepted at every corner (source_cm bench, CI run of
 fab1e8a; rerun at tt, ss_cold and ss_hot_wcs on commit d4d6233 with the DAC
-on o1, with the same ends; the CI run of 8b80b02 judged both source_cm rows
+on o1, with the same ends; the CI run of ad4efb9 judged both source_cm rows
 at every corner).
 
 For an optical link, the datasheet gives the eye at 2.5 Gb/s (PRBS7, 40 mV
