@@ -135,9 +135,12 @@ XRC1 gate_low return1 vss rppd w=1u l=98.2u ; four of 25 kohm
 XRC2 return1 return2 vss rppd w=1u l=98.2u
 XRC3 return2 return3 vss rppd w=1u l=98.2u
 XRC4 return3 return4 vss rppd w=1u l=98.2u
-* 10 um at Vgs near 0.55 V is under 1 kohm, 1% of the leg. It opens the leg in
-* power-down, where the leg alone drew about 11 uA through the drive's mirrors.
+* A transmission gate opens the leg in power-down, where the leg alone drew
+* about 11 uA through the drive's mirrors. Both halves are needed because the
+* leg sits near 0.6 V: at ss_cold and 1.14 V the NMOS alone was barely on, and
+* the source_cm bench's operating point failed there.
 XRCS drive_bias pd_n return4 vss sg13_lv_nmos w=10u l=0.13u ng=2
+XRCSP drive_bias pd_on return4 vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * pair
 * Four instances of 80 um / 1 um a side at 148 and 60 uA sit at gm/Id 22. The

@@ -33,3 +33,13 @@ into the source. `signoff sim signoff/quoterm.toml powerdown --corner
 ss_hot,ss_hot_wcs,tt --samples 0` on the fix then read pd_supply 2.44 uA and
 pd_current 5.52 uA at ss_hot (row 10 uA), wake 0.276 us at ss_hot_wcs, and
 trim_steps at tt and ss_cold was unchanged (1.138 mV at tt, 27 C).
+
+The switch was first an NMOS alone. The clean-clone CI run of 8b80b02 then
+lost source_cm at ss_cold: the operating point with the tap 200 mV above the
+block's own level failed ("DC solution failed", the drive's resistors past
+their vmax), and both source_cm rows gave no value. `signoff sim
+signoff/quoterm.toml source_cm --corner ss_cold --samples 0` repeated it on
+the drawn input stage of that commit. The leg sits near 0.6 V, so at ss_cold
+and 1.14 V the NMOS's gate had little over Vt. A PMOS in parallel, gated by
+pd_on, makes it a transmission gate, and the same command then measured the
+full window (250 mV below and above).
