@@ -36,6 +36,10 @@ rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 * Two whole periods after 20 ns of settling, on a 50 ps grid (200 points a
 * period, so a sampled peak lies within 0.02% of the true one)

@@ -37,6 +37,10 @@ rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 * One file a step, two whole periods after 10 ns of settling, on a 50 ps grid
 * (200 points a period). Against 20 ns and a 20 ps grid the compression point

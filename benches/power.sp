@@ -36,6 +36,10 @@ rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 tran 1n 1u
 meas tran supply_a avg i(vdd) from=0.5u to=1u

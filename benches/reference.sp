@@ -34,6 +34,10 @@ rlp outp lmid 50
 rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 * loop gain from the operating point
 * The loop runs XMB -> XMPB -> XMPA -> XMA. A loop gain near 1 would make the

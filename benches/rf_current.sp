@@ -53,6 +53,10 @@ xrlp2 rlp 0 0 rppd w=5u l=2.615u b=0
 xrln1 rln 0 0 rppd w=5u l=2.615u b=0
 xrln2 rln 0 0 rppd w=5u l=2.615u b=0
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -37,6 +37,10 @@ xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 clp outp 0 100f
 cln outn 0 100f
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 set wr_vecnames
 set wr_singlescale

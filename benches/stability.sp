@@ -47,6 +47,10 @@ rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
 
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution; a netlist option, so it outlasts reset. No analysis here is .noise.
+.options klu
+
 .control
 op
 let o1_cm = (v(o1p) + v(o1n)) / 2

@@ -38,6 +38,10 @@ rsn sn inn 50
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
+* The reference's intended state (quoterm/startup.py, NODESET), so the first op
+* needs no gmin stepping: 3.5 s against 8.8 s at tt
+.nodeset v(xdut.xbias.a)=0.389 v(xdut.xbias.b)=0.740 v(xdut.xbias.s)=0.142 v(xdut.vbn)=0.446
+
 * load: 100 ohm differential, centre tap open, 100 fF a pin
 rlp outp lmid 50
 rln lmid outn 50
@@ -49,9 +53,9 @@ cln outn 0 100f
 * scratch on every solution, which took most of this bench's run time.
 option klu
 
-* Two sweeps, each point starting from the last one's solution. In each the
-* code is the inner sweep and the source's shift the outer one, so a point's
-* index is the code plus the number of codes times the shift's index.
+* Two sweeps, each point starting from the last one's solution. In the first
+* the code is the inner sweep and the source's shift the outer one, so a
+* point's index is the code plus the number of codes times the shift's index.
 * 1: codes 15 and 16 with the source at 0 and at 2 mV give the gain from the
 * pins and the untrimmed offset.
 * The DAC injects at o1, so part of its current flows back through RF into the
@@ -77,7 +81,10 @@ let level = -estimate_mid / emf_ratio
 alter vline dc=$&level
 let level = 1.14m / emf_ratio
 alter vslope dc=$&level
-dc vcode 0 31 1 vshift 0 0.5m 0.5m
+* Here the shift is the inner sweep, so a point's index is twice the code plus
+* the shift's index: a code change takes about 55 Newton iterations and a
+* shift about 5, and this order changes the code 32 times instead of 64.
+dc vshift 0 0.5m 0.5m vcode 0 31 1
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let vemf = v(emf)
@@ -89,9 +96,11 @@ let offset_mv = vector(32)
 let residual_uv = vector(32)
 let code = 0
 while code < 32
-  let gain_emf = (dc2.vout[code + 32] - dc2.vout[code]) / (dc2.vemf[code + 32] - dc2.vemf[code])
-  let offset_mv[code] = 1000 * emf_ratio * (dc2.vout[code] / gain_emf - dc2.vemf[code])
-  let residual_uv[code] = 1e6 * emf_ratio * dc2.vout[code] / gain_emf
+  let low = 2 * code
+  let high = 2 * code + 1
+  let gain_emf = (dc2.vout[high] - dc2.vout[low]) / (dc2.vemf[high] - dc2.vemf[low])
+  let offset_mv[code] = 1000 * emf_ratio * (dc2.vout[low] / gain_emf - dc2.vemf[low])
+  let residual_uv[code] = 1e6 * emf_ratio * dc2.vout[low] / gain_emf
   let code = code + 1
 end
 let residual_max_uv = maximum(abs(residual_uv))

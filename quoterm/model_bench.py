@@ -23,7 +23,7 @@ HEAD = """* quoterm model, {title}
 """
 
 # Whole block, as the noise and sparam benches see it
-BLOCK = HEAD + """
+BLOCK_CIRCUIT = HEAD + """
 vdd vdd 0 {vdd}
 ibias vdd ibias 100u
 
@@ -35,12 +35,17 @@ rs1n s1n inn 50 noisy=0
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
-""" + spice.LOAD + """
+""" + spice.LOAD
+
+# Its op and AC run on KLU, which took a quarter of Sparse's time on the
+# extracted input stage; KLU breaks .noise, so the noise has a deck of its own.
+BLOCK = BLOCK_CIRCUIT + """
 .control
 set num_threads=1
 set numdgt=10
 set wr_vecnames
 set wr_singlescale
+option klu
 
 * operating point
 op
@@ -64,8 +69,17 @@ let vout = v(outp) - v(outn)
 wrdata block_ac.txt vin iin o1 vout
 let points = length(frequency)
 echo points $&points >> block_ac.txt
+.endc
+.end
+"""
 
-* noise, as the noise bench
+# The same block's noise, as the noise bench, on the default Sparse solver
+BLOCK_NOISE = BLOCK_CIRCUIT + """
+.control
+set num_threads=1
+set numdgt=10
+set wr_vecnames
+set wr_singlescale
 * The spectrum plot is the one before the integrated one; its number
 * depends on the analyses run before it.
 noise v(outp, outn) vs1 dec 10 100meg 1g
@@ -93,6 +107,8 @@ xin inp inn o1p o1n vctl vbn pd vdd 0 quoterm_input_stage
 .control
 set num_threads=1
 set numdgt=10
+* KLU, because Sparse orders the extracted matrix anew at every solution; no .noise here
+option klu
 {sweeps}
 .endc
 .end
@@ -200,6 +216,7 @@ xdac o1p o1n trim0 trim1 trim2 trim3 trim4 vbn vbc pd vdd 0 quoterm_trim_dac
 .control
 set num_threads=1
 set numdgt=10
+option klu
 op
 let current16 = i(vop) - i(von)
 print current16
@@ -307,6 +324,9 @@ def extract(folder, header, netlist, vdd, temperature):
     op_names = ["v(inp)", "v(inn)", "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.o2p)", "v(xdut.o2n)", "v(xdut.vctl)",
                 "v(xdut.vbn)", "v(xdut.vbc)", "out16", "out17"]
     op = run(folder, "block", BLOCK.format(**common, title="whole block"), op_names)
+    (folder / "block_noise.txt").unlink(missing_ok=True)
+    spice.run_deck(folder, "block_noise", BLOCK_NOISE.format(**common, title="whole block's noise"),
+                   failed=["transient op started"])
     frequency, block = rf.read_wrdata(folder / "block_ac.txt", ["vin", "iin", "o1", "vout"])
     noise_frequency, inoise = rf.read_noise(folder / "block_noise.txt")
     settings = dict(common, vinp=op["v(inp)"], vinn=op["v(inn)"], vo1p=op["v(xdut.o1p)"], vo1n=op["v(xdut.o1n)"],

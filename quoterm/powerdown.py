@@ -18,6 +18,9 @@ PD_LOW = 0.3
 PD_HIGH = 0.7
 EDGE = 1e-9
 
+# Steps of at most 20 ns: against 5 ns at tt, every current read the same to
+# 0.1 nA, the wake times 0.2200 and 0.2279 us against 0.2211 and 0.2284, and
+# the ramp's settling 0.9987 against 0.9969 us, in half the points.
 # A powered start, then 2.5 us of power-down, then a wake-up window a fifth
 # longer than the row's limit. The current still falls slowly at the end of
 # the hold: with 1.5 us the same mean read 7.1 uA at tt and 12.1 uA at
@@ -78,10 +81,13 @@ rln lmid outn 50
 clp outp 0 100f
 cln outn 0 100f
 {nodeset}
+* KLU, because Sparse orders the extracted input stage's matrix anew at every
+* solution: pd_vss took 281 s on Sparse and 8.5 s on KLU at tt
 .control
 set num_threads=1
+option klu
 save {saved}
-tran 5n {stop} 0 5n {uic}
+tran 5n {stop} 0 20n {uic}
 set wr_singlescale
 set wr_vecnames
 wrdata {name}.txt {saved}

@@ -7,7 +7,7 @@ import re
 import sys
 import tomllib
 
-from quoterm import rf, spice
+from quoterm import rf, spice, startup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "quoterm.toml"
@@ -67,6 +67,7 @@ vm1 a1p inp 0
 rsn sn inn 50 noisy=0
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+{nodeset}
 
 * port 2: load, 100 ohm differential, centre tap open, 100 fF a pin
 vs2 s2p s2n dc 0 ac 0
@@ -79,6 +80,9 @@ cln outn 0 100f
 .control
 set num_threads=1
 {solver}
+* Each op starts anew: from the reference's nodeset, with up to 400 plain Newton
+* iterations before gmin stepping
+option itl1=400
 set wr_vecnames
 set wr_singlescale
 save v(inp) v(inn) v(outp) v(outn) v(xdut.o1p) v(xdut.o1n) v(xdut.xcmfb.ref) i(vm1) i(vm2)
@@ -246,7 +250,8 @@ def function_steps(own, offsets):
 def simulate(folder, name, steps, solver=KLU):
     """Run one ngspice session of the bench and return its output."""
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                        steps="\n".join(steps), solver=solver)
+                        steps="\n".join(steps), solver=solver,
+                        nodeset=startup.nodeset_lines())
     try:
         return spice.run_deck(folder, name, deck)
     except spice.SimulationError as problem:

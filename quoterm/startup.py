@@ -87,6 +87,8 @@ cln outn 0 100f
 {extra}
 .control
 set num_threads=1
+* KLU, because Sparse orders the extracted input stage's matrix anew at every solution
+option klu
 {analysis}
 .endc
 .end

@@ -5,7 +5,7 @@ import pathlib
 import re
 import sys
 
-from quoterm import spice
+from quoterm import spice, startup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM_TEMPERATURE = 27
@@ -46,6 +46,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
+{nodeset}
 
 * load: 100 ohm differential, centre tap open
 rlp outp lmid 50
@@ -54,6 +55,9 @@ rln lmid outn 50
 .control
 set num_threads=1
 option klu
+* Each op starts anew. From the reference's nodeset, with up to 400 plain
+* Newton iterations before gmin stepping, a search took 41 s against 88 s.
+option itl1=400
 {steps}
 .endc
 .end
@@ -133,7 +137,7 @@ def search_steps():
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     deck = BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                        steps="\n".join(search_steps()))
+                        steps="\n".join(search_steps()), nodeset=startup.nodeset_lines())
     # The search and the held offsets share one ngspice session, so the sample's
     # mismatch draw stays the same throughout.
     try:
