@@ -53,11 +53,28 @@ layout-image: $(GDS)
 	$(PYTHON_EXE) layout/render.py $(GDS) doc/images/quoterm_input_stage.png
 
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
+# The drawn core's configuration is small (about 150 core-seconds), so it runs
+# on two cores beside the whole block's, which takes every core; each writes
+# its own log in build/logs. The whole block's prints as it runs, the others
+# once all are done.
+WHOLE := signoff/quoterm.toml
+BESIDE := $(filter-out $(WHOLE),$(CONFIGS))
 signoff: venv layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; pids=""; \
+	for config in $(BESIDE); do \
+	  signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(WHOLE)"; \
+	rm -f build/logs/failed; \
+	{ signoff run $(WHOLE) 2>&1 || touch build/logs/failed; } | tee build/logs/$$(basename $(WHOLE) .toml).log; \
+	test ! -e build/logs/failed || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BESIDE); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # One bench of one configuration, with the venv's python3 on PATH for the
 # command benches: make sim BENCH=model CORNER=ss_hot

@@ -25,12 +25,36 @@ parallel instances. The input pair is therefore 32 separate instances a side.
 
 Operating points on the extracted core
 --------------------------------------
-With the input stage extracted (about 12,200 equations), an op took 1.9 s,
+With the input stage extracted (about 13,000 equations), an op took 1.9 s,
 of which 1.75 s went to the default sparse solver ordering the matrix anew.
-``option klu`` in the deck's .control brings a trim_steps run from about
-200 s to 15 to 55 s with every figure within 0.3%. KLU breaks .noise, so it
-is set in each op-only deck and never in the configuration's [spice]
-options. ``reset`` re-reads the netlist, which costs 1.7 s, drops the KLU
-option and restores the deck's own temperature, so the trim searches change
-the code with ``alter`` and the temperature with ``option temp`` and never
-reset.
+``option klu`` brings a trim_steps run from about 200 s to 15 to 55 s with
+every figure within 0.3%. KLU breaks .noise, so it is set in every deck that
+runs no .noise and never in the configuration's [spice] options: in .control
+where the deck never resets, and as ``.options klu`` in the netlist where it
+does (p1db), because ``reset`` re-reads the netlist and drops an option set in
+.control. ``reset`` also costs 1.7 s and restores the deck's own
+temperature, so the trim searches change the code with ``alter`` and the
+temperature with ``option temp`` and never reset. The decks that run .noise
+(noise, the model's block and stage noise, source_cm's window ends) keep
+Sparse; the model bench runs its block's op and AC on KLU in one deck and its
+noise in another.
+
+Once the power-down decks were slower on KLU, eight times at commit 9625b66.
+On the circuit of commit 0f9f85c it is the other way: at tt, pd at vss took
+281 s on Sparse and 8.5 s on KLU, and the floating-source transient 86 s
+against 50 s. With every deck that runs no .noise on KLU and the reference's
+nodeset where an op starts anew (commit 534e35f), a clean-clone CI run gave
+the same figures as a sign-off of 0f9f85c in every one of its 593 values to
+the digits printed, except the power-down rows, which also changed their
+steps (wake and ramp settling within 0.2%, pd_low_level 0.003 to 0.049 mV
+against 1 mV) and startup_reference_state (0 to 0.05 mV against 5 mV).
+
+Newton iterations on the extracted core
+---------------------------------------
+Each iteration costs about 10 ms, most of it loading the 620 extracted PSP
+devices of the input stage (30.6 s of 39 s in one trim_steps run). An op
+from scratch needs gmin stepping; from the reference's nodeset, with up to
+400 plain Newton iterations (``option itl1=400``), most ops need none, and a
+trim search took 41 s against 88 s. In a DC sweep a change of trim code takes
+about 55 iterations, whatever the order of the codes (31 single-bit changes
+in Gray order took 15% fewer), and a 0.5 mV change of the source about 5.

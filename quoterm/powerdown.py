@@ -1,4 +1,8 @@
-"""Power-down current and wake-up, each read from a transient that starts powered."""
+"""Power-down current and wake-up, each read from a transient that starts powered.
+
+With no argument, the source floats (the powerdown bench); with "tap", its centre
+tap sits at the level SIGNOFF_TAP that the row gives (the pd_tap bench).
+"""
 
 import os
 import pathlib
@@ -34,13 +38,16 @@ CURRENT_SPAN = 0.5e-6
 RAMP_LEAVE_STOP = 2.5e-6
 
 # The DC-coupled source's centre tap at both ends of the window accepted at
-# every corner, in volts. 0.64 V is the least common end, from ss_cold.
+# every corner, in volts. 0.64 V is the least common end, from ss_cold. The
+# pd_tap bench runs each as its own job, from the at of its rows.
 TAP_LEVELS = {"tap_low": 0.64, "tap_high": 1.14}
 
 # printed figures and their decimals
 FIGURES = {"supply_on_ma": 4, "pd_low_shift_mv": 4, "pd_low_supply_pct": 4, "pd_current_ua": 4, "pd_supply_ua": 4,
            "pd_source_ua": 4, "pd_pin_mv": 2, "pd_output_low_mv": 3, "pd_output_diff_mv": 4, "wake_us": 4,
            "pd_ramp_settle_us": 4}
+# the tap bench's figures: no pd-low level and no ramp, which the floating bench reads
+TAP_FIGURES = [name for name in FIGURES if name not in ("pd_low_shift_mv", "pd_low_supply_pct", "pd_ramp_settle_us")]
 
 CIRCUIT = """* quoterm power-down, {title}
 .include {header}
@@ -219,16 +226,33 @@ def simulate(folder, name, text):
     return read_run(folder / f"{name}.txt")
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    design = startup.design_supply(os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
-                                   os.environ.get("SIGNOFF_RES") or "typ", os.environ.get("SIGNOFF_CAP") or "typ")
+def design_check(supply_on, design):
+    """The powered op must draw the design current, or it is not the intended state."""
+    if design is not None and not 0.9 < 1000 * supply_on / design < 1.1:
+        sys.exit(f"powerdown: the powered op draws {1000 * supply_on:.3f} mA against the design "
+                 f"{design:.2f} mA, so it is not the intended state")
+
+
+def log_runs(down, wakes):
+    for name, values in down.items():
+        print(f"powerdown: {name}: block {values['supply_ua']:.4f} uA, source {values['source_ua']:.4f} uA, "
+              f"ibias pin {values['pin_mv']:.1f} mV, outputs {values['out_p']:.4f} / {values['out_n']:.4f} V",
+              file=sys.stderr)
+    for name, wake in wakes.items():
+        if wake is None:
+            print(f"powerdown: {name}: never woke within {WAKE_SPAN * 1e6:g} us", file=sys.stderr)
+        else:
+            print(f"powerdown: {name}: woke in {1e6 * wake:.4f} us", file=sys.stderr)
+
+
+def source_floating(folder, header, netlist, vdd, design):
+    """The source floating: from the powered op, entered during the ramp and left during it, and pd at vss."""
     release = ENTER + HOLD
     stop = release + WAKE_SPAN
+    ramp_enter, ramp_release = 0.5e-6, 1e-6 + HOLD
+    ramp_leave = 0.5e-6
     try:
-        # Powered op, power-down, wake-up; source floating
+        # Powered op, power-down, wake-up
         runs = {"floating": simulate(folder, "pd_floating",
                                      deck("pd_floating", "from the powered op, source floating", header, netlist,
                                           pd_wave(0, ENTER, release), stop))}
@@ -237,21 +261,13 @@ def main():
         runs["pd_vss"] = simulate(folder, "pd_vss", deck("pd_vss", "pd at vss", header, netlist, pd_wave(0), 20e-9,
                                                           low=0))
 
-        # The same with the centre tap driven to each end of the window
-        for name, level in TAP_LEVELS.items():
-            runs[name] = simulate(folder, f"pd_{name}",
-                                  deck(f"pd_{name}", f"from the powered op, centre tap at {level} V", header,
-                                       netlist, pd_wave(0, ENTER, release), stop, tap=level))
-
         # Entering during the start-up ramp, then waking once the supply is up
-        ramp_enter, ramp_release = 0.5e-6, 1e-6 + HOLD
         runs["ramp_enter"] = simulate(folder, "pd_ramp_enter",
                                       deck("pd_ramp_enter", "entered during the ramp", header, netlist,
                                            pd_wave(0, ramp_enter, ramp_release), ramp_release + WAKE_SPAN,
                                            ramp=True))
 
         # Held down from zero and released during the ramp
-        ramp_leave = 0.5e-6
         runs["ramp_leave"] = simulate(folder, "pd_ramp_leave",
                                       deck("pd_ramp_leave", "released during the ramp", header, netlist,
                                            pd_wave(1, ramp_leave), RAMP_LEAVE_STOP, ramp=True))
@@ -262,60 +278,78 @@ def main():
     powered = runs["floating"]
     targets = {node: powered[f"v({node})"][0] for node in NODES}
     supply_on = block_current(powered)[0]
-    if design is not None and not 0.9 < 1000 * supply_on / design < 1.1:
-        sys.exit(f"powerdown: the powered op draws {1000 * supply_on:.3f} mA against the design "
-                 f"{design:.2f} mA, so it is not the intended state")
+    design_check(supply_on, design)
 
     try:
-        down = {name: powered_down(runs[name], release - CURRENT_SPAN, release)
-                for name in ("floating", *TAP_LEVELS)}
-        down["ramp_enter"] = powered_down(runs["ramp_enter"], ramp_release - CURRENT_SPAN, ramp_release)
-        wakes = {"floating": wake_time(runs["floating"], release, targets, supply_on),
+        down = {"floating": powered_down(powered, release - CURRENT_SPAN, release),
+                "ramp_enter": powered_down(runs["ramp_enter"], ramp_release - CURRENT_SPAN, ramp_release)}
+        wakes = {"floating": wake_time(powered, release, targets, supply_on),
                  "ramp_enter": wake_time(runs["ramp_enter"], ramp_release, targets, supply_on)}
-
-        # A tap run wakes to its own powered op, since the tap moves the input and o1 levels
-        for name in TAP_LEVELS:
-            own = {node: runs[name][f"v({node})"][0] for node in NODES}
-            wakes[name] = wake_time(runs[name], release, own, block_current(runs[name])[0])
         leave = startup.settle_time(runs["ramp_leave"]["time"],
                                     [runs["ramp_leave"][f"v({node})"] for node in NODES],
                                     [targets[node] for node in NODES], TOLERANCE)
     except PowerDownError as problem:
         sys.exit(f"powerdown: {problem}")
 
-    for name, values in down.items():
-        print(f"powerdown: {name}: block {values['supply_ua']:.4f} uA, source {values['source_ua']:.4f} uA, "
-              f"ibias pin {values['pin_mv']:.1f} mV, outputs {values['out_p']:.4f} / {values['out_n']:.4f} V",
-              file=sys.stderr)
-    for name, wake in wakes.items():
-        if wake is None:
-            print(f"powerdown: {name}: never woke within {WAKE_SPAN * 1e6:g} us", file=sys.stderr)
-        else:
-            print(f"powerdown: {name}: woke in {1e6 * wake:.4f} us", file=sys.stderr)
+    log_runs(down, wakes)
     if leave is None:
         print("powerdown: ramp_leave: never settled", file=sys.stderr)
-
     at_vss = runs["pd_vss"]
-    values = figures(down, wakes, leave, runs["ramp_leave"]["time"][-1],
-                     {node: at_vss[f"v({node})"][0] for node in NODES}, targets,
-                     block_current(at_vss)[0], supply_on, vdd)
-    for name, digits in FIGURES.items():
-        print(f"{name} = {values[name]:.{digits}f}")
+    return figures(down, wakes, leave, runs["ramp_leave"]["time"][-1],
+                   {node: at_vss[f"v({node})"][0] for node in NODES}, targets,
+                   block_current(at_vss)[0], supply_on, vdd)
 
 
-def figures(down, wakes, leave, ramp_end, at_vss, targets, supply_vss, supply_on, vdd):
-    """The bench's figures: the worst over the runs of each power-down reading and wake time.
+def source_tapped(folder, header, netlist, vdd, design, level):
+    """The source's centre tap driven to level: from the powered op, power-down, then wake-up to its own op,
+    since the tap moves the input and o1 levels."""
+    release = ENTER + HOLD
+    try:
+        run = simulate(folder, "pd_tap", deck("pd_tap", f"from the powered op, centre tap at {level:g} V", header,
+                                              netlist, pd_wave(0, ENTER, release), release + WAKE_SPAN, tap=level))
+    except PowerDownError as problem:
+        sys.exit(f"powerdown: {problem}")
+    supply_on = block_current(run)[0]
+    design_check(supply_on, design)
+    own = {node: run[f"v({node})"][0] for node in NODES}
+    try:
+        down = {"tap": powered_down(run, release - CURRENT_SPAN, release)}
+        wakes = {"tap": wake_time(run, release, own, supply_on)}
+    except PowerDownError as problem:
+        sys.exit(f"powerdown: {problem}")
+    log_runs(down, wakes)
+    return dict(held_figures(down, wakes, vdd), supply_on_ma=1000 * supply_on)
 
-    A wake-up that never settles counts as the wake window's length, and a
-    ramp that never settles as the ramp run's end; both are lower bounds that
-    fail their rows.
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    design = startup.design_supply(os.environ["SIGNOFF_PROCESS"], vdd, float(os.environ["SIGNOFF_TEMP"]),
+                                   os.environ.get("SIGNOFF_RES") or "typ", os.environ.get("SIGNOFF_CAP") or "typ")
+    # With "tap", one run at the centre tap level that the row's at gives (SIGNOFF_TAP); else the floating runs
+    if sys.argv[1:] == ["tap"]:
+        level = os.environ.get("SIGNOFF_TAP")
+        if level is None:
+            sys.exit("powerdown: the tap bench needs its level, as at = {tap = [...]} in the row")
+        values, names = source_tapped(folder, header, netlist, vdd, design, float(level)), TAP_FIGURES
+    elif not sys.argv[1:]:
+        values, names = source_floating(folder, header, netlist, vdd, design), FIGURES
+    else:
+        sys.exit(f"powerdown: unknown arguments {sys.argv[1:]}; give none, or tap")
+    for name in names:
+        print(f"{name} = {values[name]:.{FIGURES[name]}f}")
+
+
+def held_figures(down, wakes, vdd):
+    """The worst over the runs of each power-down reading and wake time.
+
+    A wake-up that never settles counts as the wake window's length, a lower
+    bound that fails its row.
     """
     wake = max(WAKE_SPAN if value is None else value for value in wakes.values())
     outputs = [(values["out_p"], values["out_n"]) for values in down.values()]
     return {
-        "supply_on_ma": 1000 * supply_on,
-        "pd_low_shift_mv": 1000 * max(abs(at_vss[node] - targets[node]) for node in NODES),
-        "pd_low_supply_pct": 100 * (supply_vss / supply_on - 1),
         "pd_current_ua": max(values["current_ua"] for values in down.values()),
         "pd_supply_ua": max(values["supply_ua"] for values in down.values()),
         "pd_source_ua": max(abs(values["source_ua"]) for values in down.values()),
@@ -323,8 +357,20 @@ def figures(down, wakes, leave, ramp_end, at_vss, targets, supply_vss, supply_on
         "pd_output_low_mv": 1000 * max(vdd - min(pair) for pair in outputs),
         "pd_output_diff_mv": 1000 * max(abs(p - n) for p, n in outputs),
         "wake_us": 1e6 * wake,
-        "pd_ramp_settle_us": 1e6 * (ramp_end if leave is None else leave),
     }
+
+
+def figures(down, wakes, leave, ramp_end, at_vss, targets, supply_vss, supply_on, vdd):
+    """The floating bench's figures: held_figures, with the pd-low level and the ramp's settling.
+
+    A ramp that never settles counts as the ramp run's end, a lower bound
+    that fails its row.
+    """
+    return dict(held_figures(down, wakes, vdd),
+                supply_on_ma=1000 * supply_on,
+                pd_low_shift_mv=1000 * max(abs(at_vss[node] - targets[node]) for node in NODES),
+                pd_low_supply_pct=100 * (supply_vss / supply_on - 1),
+                pd_ramp_settle_us=1e6 * (ramp_end if leave is None else leave))
 
 
 if __name__ == "__main__":

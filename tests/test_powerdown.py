@@ -1,5 +1,7 @@
 """The power-down bench's file reading, means, wake band and worst over runs, without ngspice."""
 
+import tomllib
+
 import pytest
 
 from quoterm import powerdown
@@ -231,3 +233,19 @@ def test_window_ends_of_the_centre_tap():
 
 def test_pd_wave_toggles_at_each_edge():
     assert powerdown.pd_wave(0, 2e-7, 2.7e-6) == "0 0 2e-07 0 2.01e-07 1 2.7e-06 1 2.701e-06 0"
+
+
+# the two benches
+
+def test_tap_bench_prints_what_it_computes():
+    values = dict(powerdown.held_figures({"tap": down()}, {"tap": 0.2e-6}, 1.2), supply_on_ma=19.0)
+    assert set(values) == set(powerdown.TAP_FIGURES)
+    assert set(powerdown.TAP_FIGURES) < set(powerdown.FIGURES)
+
+
+def test_tap_rows_run_at_both_window_ends():
+    config = tomllib.loads((powerdown.ROOT / "signoff" / "quoterm.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].startswith("pd_tap.")]
+    assert {row["name"] for row in rows} == {"pd_supply_tap", "pd_current_tap", "wake_tap"}
+    for row in rows:
+        assert sorted(row["at"]["tap"]) == sorted(powerdown.TAP_LEVELS.values())
