@@ -301,10 +301,13 @@ named here.
        against a short in its place 0.10 to 0.12 dB of Sdd21, 0.17 to
        0.18 dB of Sdd11 and 0.06 dB of noise figure (schematic, tt and
        ss_cold).
-     - pd_supply and pd_current rows (powerdown bench, every corner, source
-       floating and centre tap at 0.60 and 1.14 V); wake, pd_ramp_settle
-       and pd_low_level rows; the fault vctl_floating_in_powerdown, caught by
-       pd_current.
+     - pd_supply, pd_current and wake rows (powerdown bench, every
+       corner, source floating, and after entering during the ramp), and
+       pd_supply_tap, pd_current_tap and wake_tap (pd_tap bench, every
+       corner, the centre tap at 0.64 and 1.14 V, one run a level);
+       pd_ramp_settle and pd_low_level rows; the fault
+       vctl_floating_in_powerdown, caught by pd_current_tap (with the
+       source floating nothing feeds the tail that the fault leaves on).
    * - 22
      - A reference pair at the signal pairs' geometry would break the step's
        mismatch.
@@ -312,8 +315,9 @@ named here.
      - Fixed. The pair is four 80 um / 1 um instances a side, the corner
        tracking comes from its drive, and the PMOS mirrors run at L = 2 um.
        With the DAC on o1 the end codes' excess is gone, and over the
-       samples the largest step reads 1.227 mV (tt, sample 22) and the least
-       range 16.56 mV (ss_cold, sample 10), CI run of ad4efb9. On o2 it had
+       samples the largest step reads 1.237 mV (tt, sample 29) and the least
+       range 16.44 mV (ss_cold, sample 14), CI run of 2d406c6 (1.227 and
+       16.56 mV at ad4efb9, before the DAC's power-down switches). On o2 it had
        read 1.263 mV after three recorded attempts (failure note "Largest
        trim step over mismatch, extracted input stage").
      - trim_step_min_mismatch, trim_step_max_mismatch and the range mismatch
@@ -375,7 +379,7 @@ was then run here.
        PASS on the new drawing.
      - doc/input_stage_currents.rst, with the sweep's run named; the input
        stage's analog configuration; every whole-block row in the CI run of
-       ad4efb9.
+       2d406c6.
    * - 27
      - The trim step rested on rsil, rppd and rhigh, which the kit's
        statistical model varies apart; with rsil 3σ high and rhigh 3σ low the

@@ -56,10 +56,9 @@ The other blocks are schematics with estimated wire loads.
 ## Results
 
 The figures below come from the `signoff run` that `.ci/run` made on a fresh
-clone of commit ad4efb9 on 2026-12-24, the commit before the DAC's power-down
-fix, whose only misses were pd_supply and pd_current (12 to 20.5 µA); the
-power-down figures are from `signoff sim signoff/quoterm.toml powerdown
---corner ss_hot,ss_hot_wcs,tt` on the fix (commit 8b80b02). Figures are each at the five corners of the
+clone of commit 2d406c6 on 2026-12-24, which ended in SIGNOFF PASS for both
+configurations; the whole `.ci/run` took 1632 s on this machine's 8 cores.
+Figures are each at the five corners of the
 specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says
 otherwise, or over the 30 mismatch samples at tt. The input stage is its
 extracted layout in every run, marked "extracted"; the other blocks are
@@ -75,9 +74,9 @@ error budget and the trim yield.
 | Peaking | ≤ 1 dB | 0.02 dB | 0.01 to 0.02 dB | met, extracted |
 | Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.76 dB | −14.86 to −11.32 dB (ss_hot_wcs) | met, extracted |
 | Noise figure at 500 MHz | ≤ 6.5 dB | 4.34 dB | 3.78 to 5.12 dB (ss_hot) | met, extracted |
-| Offset sigma before trim | ≤ 4 mV | 0.83 mV | 30 samples | met, extracted |
-| Offset after trim at 27 °C | ±1 mV | | −0.49 to +0.58 mV | met, extracted |
-| Offset at −20 and 100 °C, code held | ±2 mV | | −0.50 to +0.61 mV | met, extracted |
+| Offset sigma before trim | ≤ 4 mV | 0.81 mV | 30 samples | met, extracted |
+| Offset after trim at 27 °C | ±1 mV | | −0.59 to +0.57 mV | met, extracted |
+| Offset at −20 and 100 °C, code held | ±2 mV | | −0.70 to +0.60 mV | met, extracted |
 | Supply power | ≤ 26 mW | 23.90 mW | tt only | met, extracted |
 | Function, 100 MHz sine, typical | ≥ 12 dB | 14.30 dB | tt only | met, extracted |
 | Function, every corner | ≥ 12 dB | 14.30 dB | 13.42 (ss_cold) to 15.13 dB | met, extracted |
@@ -85,7 +84,7 @@ error budget and the trim yield.
 | CMFB phase margin | ≥ 45° | 68.8° | 62.9 to 84.9° | met, extracted |
 | Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, extracted |
 | Model noise figure against .noise | ±0.5 dB | +0.005 dB | +0.004 to +0.008 dB | met, model against extracted |
-| Trim range from the untrimmed midpoint, 27 °C | ≥ +16 / ≤ −16 mV | ±17.75 mV | ±17.22 mV (ss_cold) at least; ±16.56 mV over 30 samples at tt, ss_cold and ff_cold | met, extracted |
+| Trim range from the untrimmed midpoint, 27 °C | ≥ +16 / ≤ −16 mV | ±17.75 mV | ±17.22 mV (ss_cold) at least; ±16.44 mV over 30 samples at tt, ss_cold and ff_cold | met, extracted |
 | Noise figure at typical (stretch) | ≤ 5 dB | 4.34 dB | tt only | met, extracted |
 | Output P1dB (stretch) | ≥ −12 dBm | −11.72 dBm | tt only | met, extracted |
 
@@ -96,8 +95,8 @@ pending list as a 'tool:' row, and the schematic figure of an earlier run
 
 The project's own rows, each guarding a case found in review, all hold: the
 trim step over all 32 codes at −20, 27 and 100 °C of every corner (1.103 to
-1.189 mV against 0.8 to 1.25 mV); the step over 30 samples at 27 °C (1.052 to
-1.227 mV); the step and range at typical with rppd 3σ high and rhigh 3σ low
+1.189 mV against 0.8 to 1.25 mV); the step over 30 samples at 27 °C (1.035 to
+1.237 mV); the step and range at typical with rppd 3σ high and rhigh 3σ low
 and the reverse (1.138 to 1.160 mV, ±17.75 mV at least, trim_steps_skew); the
 CMFB's o1 error (−1.0 to +0.4 mV against ±20 mV); the model's own Sdd21 at
 100 MHz (15.12 to 16.39 dB against 12 dB); the bias reference's loop gain
@@ -105,23 +104,28 @@ CMFB's o1 error (−1.0 to +0.4 mV against ±20 mV); the model's own Sdd21 at
 supply current against the operating point's and the design value (1.000 and
 1.018 to 1.029); the reference's state from a .nodeset against the state from
 zero (within 0.05 mV); the source common-mode window (below); and power-down
-(below). The least margin in the trim window is 1.8%, the largest step over
-the samples (1.227 mV at tt, sample 22) against 1.25 mV; the range keeps 3.5%
-(16.56 mV at ss_cold, sample 10). That is 0.2% short of the 2% the DAC aims
-for on the step's ceiling.
+(below). The least margin in the trim window is 1.0%, the largest step over
+the samples (1.237 mV at tt, sample 29) against 1.25 mV; the range keeps 2.8%
+(16.44 mV at ss_cold, sample 14). That is short of the 2% the DAC aims for on
+the step's ceiling. The CI run of ad4efb9 read 1.227 mV and 16.56 mV there;
+the DAC's power-down switches added since (commits 8b80b02 and 0f9f85c) moved
+them. Scaling the step alone cannot give 2% on both: the two margins balance
+at about 1.9% with the step 0.9% smaller (XRA 0.9% shorter), which has not
+been simulated.
 
 The trim DAC moved from o2 to o1 in this commit range, with its drive on rppd
 alone and the output pair cut from 12 to 10 instances a side. Against the
 CI run of fab1e8a, at each row's worst corner: bandwidth 1.124 to 1.291 GHz
 (ss_cold), worst Sdd11 −11.33 to −11.32 dB (ss_hot_wcs), noise figure 5.23
 to 5.12 dB (ss_hot), and the trim window's least margin from a miss
-(1.263 mV) to 1.8% on the step's ceiling. The move alone gave 1.211 GHz at
+(1.263 mV) to 1.8% on the step's ceiling at ad4efb9 and 1.0% at 2d406c6. The move alone gave 1.211 GHz at
 ss_cold; the 10-instance output pair took it to 1.30 GHz for 0.42 dB of
 Sdd21. The DAC's 40% larger unit current costs 0.53 mW at typical.
 
 Power-down, with pd at 0.7·vdd, read from transients that start at the
-powered operating point (powerdown bench, every corner): supply current into
-vdd 0.7 to 2.4 µA at tt, ss_hot and ss_hot_wcs, and 5.5 µA at most with the source's current added and the
+powered operating point (powerdown bench with the source floating and pd_tap
+with its centre tap driven, every corner): supply current into
+vdd 2.1 µA at most with the source floating and 2.4 µA with its tap driven, and 5.5 µA at most with the source's current added and the
 centre tap at either end of the window, 0.64 or 1.14 V (row 10 µA); wake-up
 to within 5 mV on every bias node and 1% of the supply current in 0.19 to
 0.28 µs with the source floating and with the tap at either end (row 1 µs);
@@ -134,7 +138,8 @@ at o2 (not rerun since); that crossing is on the pending list. The header's
 cost against a short in its place (schematic, tt and ss_cold, commit 9976d11)
 is 0.10 to 0.12 dB of Sdd21, 0.17 to 0.18 dB of worst Sdd11 and 0.06 dB of
 noise figure. The planted fault with vctl left floating in power-down draws
-milliamperes through the tails and fails pd_current.
+milliamperes from the source's tap through the tails and fails
+pd_current_tap.
 
 The output stage's pair is 10 instances a side, degenerated by 8 Ω between
 split tails at 5.3 mA. P1dB is −11.72 dBm at typical inside 23.9 mW, and the
@@ -170,8 +175,8 @@ ss_hot_wcs, 0.64 to 1.14 V at ss_cold and 0.35 to 1.14 V at ff_cold (where the
 sweep ended at 600 mV below without a failure), so a source common mode of
 0.64 to 1.14 V is accepted at every corner (source_cm bench, CI run of
 fab1e8a; rerun at tt, ss_cold and ss_hot_wcs on commit d4d6233 with the DAC
-on o1, with the same ends; the CI run of ad4efb9 judged both source_cm rows
-at every corner).
+on o1, with the same ends; the CI run of 2d406c6 read the same ends at every
+corner).
 
 For an optical link, the datasheet gives the eye at 2.5 Gb/s (PRBS7, 40 mV
 peak to peak from the 50 Ω-a-side source, extracted input stage, tt): 4.9 ps
@@ -218,14 +223,19 @@ everything that failed is on the pending list.
 make test       # Python environment in build/venv, then the measurement tests
 make sim BENCH=model CORNER=ss_hot  # one bench at one corner, run folder build/sim/BENCH
 make layout     # build/gds/quoterm_input_stage.gds from the kit's PCells (klayout)
-make signoff    # signoff run on every configuration in signoff/ (draws the layout first)
+make signoff    # signoff run on every configuration in signoff/, the drawn core's beside the whole block's (draws the layout first; logs in build/logs)
 make crossings  # conditions that are not corners, outside CI (doc/crossings.rst)
 make yield      # offset shares over 30 samples a corner, then the 1000-seed trim yield (build/yield)
 make datasheet  # the datasheet's curves, Touchstone files and the model's error budget (build/datasheet, build/budget)
 make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does the first three on a fresh machine, as CI does. The venv
+`bash .ci/run` does the first three on a fresh machine, as CI does. On this
+machine's 8 cores it took 1632 s at commit 2d406c6 (the whole block's spec
+1400 s, its three planted faults 169 s); CI took 3694 s on 0f9f85c. Every deck
+that runs no .noise solves on KLU, ops start from the reference's nodeset,
+the offset comes from two DC points, and the centre-tap power-down runs are a
+bench of their own, one job a level (doc/kit_notes.rst). The venv
 needs Python 3.12 or later, because the pinned scipy 1.18.1 installs on nothing
 older; `make venv` checks the interpreter before it builds anything, names the
 one it needs (`make venv BASE_PYTHON=/usr/bin/python3.13`), and removes a venv
