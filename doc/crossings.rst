@@ -247,7 +247,7 @@ Every step lies between 1.111 and 1.203 mV and every range is at least
 ±17.30 mV, so no row is missed and each keeps at least 1.8% on the 1.225 mV
 that the DAC aims for. The largest step is again at typical, 1.26 V, -20 C.
 
-The same four commands ran again on 2026-12-24 from 20:50 to 20:53 UTC on the
+The same four commands ran again on 2026-12-24, ending at 20:43 UTC, on the
 circuit of commit 2d406c6, after the DAC gained its power-down switches
 (commits 8b80b02 and 0f9f85c) and the benches moved to KLU. Every figure
 below read the same to the digits shown, except ss_cold_bcs's least step,
