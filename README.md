@@ -232,7 +232,11 @@ make datasheet-table  # the datasheet's table of rows, from the values make sign
 
 `bash .ci/run` does the first three on a fresh machine, as CI does. On this
 machine's 8 cores it took 1632 s at commit 2d406c6 (the whole block's spec
-1400 s, its three planted faults 169 s); CI took 3694 s on 0f9f85c. Every deck
+1400 s, its three planted faults 169 s) and 1768 s at 38b3745, which changed
+only documents (spec 1503 s, faults 202 s), so the 30 minutes are met with
+2 to 9% to spare; CI took 3694 s on 0f9f85c. The drawn core's configuration,
+run beside the whole block's, slowed the trim searches running with it by
+about 40%, so running it beside them saved no time. Every deck
 that runs no .noise solves on KLU, ops start from the reference's nodeset,
 the offset comes from two DC points, and the centre-tap power-down runs are a
 bench of their own, one job a level (doc/kit_notes.rst). The venv
