@@ -94,3 +94,14 @@ def test_design_supply_by_condition():
     assert startup.design_supply("ss", 1.14, 100.0, "bcs", "wcs") == 22.50
     assert startup.design_supply("ss", 1.14, 100.0, "wcs", "wcs") == 19.00
     assert startup.design_supply("tt", 1.3, 27.0, "typ", "typ") is None
+
+
+def test_plain_decks_hold_the_same_reference_nodeset():
+    # offset.sp and trim_steps_body.inc are plain decks and cannot call nodeset_lines(), so they
+    # carry its values written out; this keeps the copies equal to NODESET
+    for deck in ("offset.sp", "trim_steps_body.inc"):
+        lines = [line for line in (startup.ROOT / "benches" / deck).read_text().splitlines()
+                 if line.startswith(".nodeset")]
+        assert len(lines) == 1, deck
+        pairs = dict(item.split("=") for item in lines[0].split()[1:])
+        assert {name[2:-1]: float(value) for name, value in pairs.items()} == startup.NODESET, deck
