@@ -12,7 +12,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GDS := build/gds/quoterm_input_stage.gds
+# Every block with a layout script under layout/
+BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/quoterm_*.py))
+GDS := $(BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all venv test layout layout-image sim signoff crossings datasheet datasheet-table lock clean
 
@@ -42,15 +44,17 @@ $(VENV)/installed: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core, from the kit's PCells
+# The drawn blocks, from the kit's PCells
 layout: $(GDS)
 
-$(GDS): layout/quoterm_input_stage.py
+build/gds/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
 
-# The committed picture of the drawn core, made from the GDS
+# The committed pictures of the drawn blocks, made from their GDS
 layout-image: $(GDS)
-	$(PYTHON_EXE) layout/render.py $(GDS) doc/images/quoterm_input_stage.png
+	for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/render.py build/gds/$$block.gds doc/images/$$block.png || exit 1; \
+	done
 
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
 # The drawn core's configuration is small (about 150 core-seconds), so it runs

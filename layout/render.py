@@ -1,4 +1,4 @@
-# Picture of the drawn input stage for the README, written by `make layout-image` to doc/images/quoterm_input_stage.png
+# Picture of a drawn block for the README, written by `make layout-image` to doc/images
 import os
 import sys
 
