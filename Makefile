@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/quoterm_*.py))
 GDS := $(BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all venv test layout layout-image sim signoff crossings datasheet datasheet-table lock clean
+.PHONY: all venv test layout extract layout-image sim signoff crossings datasheet datasheet-table lock clean
 
 all: test signoff
 
@@ -50,6 +50,17 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/draw.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
 
+# Magic's extraction of each drawn block, from the block's own configuration,
+# and the same netlist with its parallel fingers merged, which the whole block's
+# configuration simulates. Plain python3 runs the merge, because a fault's copy
+# of the project has no venv.
+EXTRACTED := $(BLOCKS:%=build/extracted/%.merged.spice)
+extract: $(EXTRACTED)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml spice/%.spice quoterm/fingers.py
+	signoff extract signoff/$*.toml $*
+	python3 -m quoterm.fingers build/extracted/$*.spice $@
+
 # The committed pictures of the drawn blocks, made from their GDS
 layout-image: $(GDS)
 	for block in $(BLOCKS); do \
@@ -63,7 +74,7 @@ layout-image: $(GDS)
 # once all are done.
 WHOLE := signoff/quoterm.toml
 BESIDE := $(filter-out $(WHOLE),$(CONFIGS))
-signoff: venv layout
+signoff: venv extract
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(BESIDE); do \
@@ -92,12 +103,12 @@ ifndef BENCH
 $(error make sim: name the bench, as in make sim BENCH=model CORNER=ss_hot)
 endif
 endif
-sim: venv layout
+sim: venv extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out $(OUT)
 
 # Conditions that are not corners of the specification, outside CI; writes
 # build/crossings/table.md, which doc/crossings.rst records
-crossings: venv layout
+crossings: venv extract
 	$(PYTHON) tools/crossings.py -j 8
 
 # Offset trim yield: the offset_pairs bench over 30 samples at each corner,
@@ -105,7 +116,7 @@ crossings: venv layout
 # build/yield/yield.md and build/yield/contributors.json
 .PHONY: yield
 YIELD_JOBS ?= 2
-yield: venv layout
+yield: venv extract
 	signoff sim -j $(YIELD_JOBS) --out build/yield/runs --samples 30 \
 	  --corner tt,ss_hot,ss_hot_wcs,ss_cold,ff_cold signoff/quoterm.toml offset_pairs
 	$(PYTHON) -m quoterm.offset_yield
@@ -113,7 +124,7 @@ yield: venv layout
 # Curves in doc/images/datasheet_*.png, Touchstone files and key figures in
 # build/datasheet, from one run of the benches; then the model's error budget
 # and its sweep over temperature in build/budget
-datasheet: venv layout build/yield/contributors.json
+datasheet: venv extract build/yield/contributors.json
 	$(PYTHON) tools/datasheet.py
 	$(PYTHON) tools/budget.py
 
