@@ -68,8 +68,8 @@ layout-image: $(GDS)
 	done
 
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
-# The drawn core's configuration is small (about 150 core-seconds), so it runs
-# on two cores beside the whole block's, which takes every core; each writes
+# Each drawn block's own configuration is small, so each runs on one core
+# beside the whole block's, which takes every core; each writes
 # its own log in build/logs. The whole block's prints as it runs, the others
 # once all are done.
 WHOLE := signoff/quoterm.toml
@@ -78,7 +78,7 @@ signoff: venv extract
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(BESIDE); do \
-	  signoff run -j 2 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run $(WHOLE)"; \
 	rm -f build/logs/failed; \
