@@ -59,7 +59,7 @@ extract: $(EXTRACTED)
 
 build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml spice/%.spice quoterm/fingers.py
 	signoff extract signoff/$*.toml $*
-	python3 -m quoterm.fingers build/extracted/$*.spice $@
+	python3 -m quoterm.fingers build/extracted/$*.spice spice/$*.spice $@
 
 # The committed pictures of the drawn blocks, made from their GDS
 layout-image: $(GDS)

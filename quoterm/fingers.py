@@ -4,12 +4,19 @@ Magic writes every finger of a drawn MOS as a device of its own, so the six
 extracted blocks would hold some 2,000 PSP instances where the schematics hold
 about 500, and each Newton iteration of a bench costs in proportion. Fingers
 that share all four nets, the model and the length are exactly parallel in a
-capacitance-only extraction, so they become one device with their widths,
-areas and perimeters summed and ng set to their count, the form in which the
-kit's model takes a multi-finger device with its areas given. RF devices
-(rfmode=1) stay finger by finger, because the kit adds rgo once per instance.
+capacitance-only extraction, so they are merged with their widths, areas and
+perimeters summed and ng set to their count, the form in which the kit's model
+takes a multi-finger device with its areas given.
 
-    python -m quoterm.fingers build/extracted/CELL.spice build/extracted/CELL.merged.spice
+The kit draws a length and a width error once per instance, unscaled by size,
+so the number of instances sets the mismatch that a group of fingers carries.
+Each group is therefore cut into as many devices as the schematic has
+instances on the same nets, model and length, each with that instance's
+fingers. A group with no such instances must be a dummy (gate, drain and
+source on one net) and becomes one device. RF devices (rfmode=1) stay finger
+by finger, because the kit adds rgo once per instance.
+
+    python -m quoterm.fingers EXTRACTED.spice SCHEMATIC.spice MERGED.spice
 """
 
 import re
@@ -49,17 +56,47 @@ def parameters(words, line):
     return found
 
 
-def merge(text):
-    """The netlist with parallel fingers merged; returns (text, fingers merged, devices written)."""
-    lines = joined_lines(text)
-    out, groups = [], {}
-    for line in lines:
+def mos_line(line):
+    """(drain, gate, source, bulk, model, parameters) of a MOS instance line, else None."""
+    words = line.split(";")[0].split()
+    if len(words) < 6 or words[0][0] not in "Xx" or words[5] not in MOS_MODELS:
+        return None
+    return (*words[1:6], parameters(words[6:], line))
+
+
+def net_key(drain, gate, source, bulk, model, length):
+    return (tuple(sorted((drain, source))), gate, bulk, model, round(number(length) * 1e9, 3))
+
+
+def schematic_instances(text, cell):
+    """Finger counts of the cell's instances, by nets, model and length."""
+    found, inside = {}, False
+    for line in joined_lines(text):
         words = line.split()
-        if len(words) < 6 or words[0][0] not in "Xx" or words[5] not in MOS_MODELS:
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and (device := mos_line(line)):
+            drain, gate, source, bulk, model, params = device
+            if params.get("rfmode", "0") != "0":
+                continue
+            fingers = int(number(params.get("ng", "1")) + 0.5)
+            found.setdefault(net_key(drain, gate, source, bulk, model, params["l"]), []).append(fingers)
+    if not found:
+        raise ValueError(f"no MOS instance of {cell} in the schematic")
+    return found
+
+
+def merge(text, instances):
+    """The netlist with parallel fingers merged as the schematic's instances are; returns (text, fingers, devices)."""
+    out, groups = [], {}
+    for line in joined_lines(text):
+        device = mos_line(line)
+        if device is None:
             out.append(line)
             continue
-        drain, gate, source, bulk, model = words[1:6]
-        params = parameters(words[6:], line)
+        drain, gate, source, bulk, model, params = device
         if params.get("rfmode", "0") != "0" or "m" in params or "ng" in params or "l" not in params:
             out.append(line)
             continue
@@ -69,37 +106,56 @@ def merge(text):
             params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
         rest = tuple(sorted((name, value) for name, value in params.items() if name not in SUMMED + ("l",)))
-        key = (drain, gate, source, bulk, model, number(params["l"]), rest)
+        key = (drain, gate, source, bulk, model, params["l"], rest)
         if key not in groups:
-            groups[key] = {"name": words[0], "index": len(out), "fingers": 0, "l": params["l"],
-                           **{name: 0.0 for name in SUMMED}}
+            groups[key] = {"name": line.split()[0], "index": len(out), "fingers": []}
             out.append(None)
-        group = groups[key]
-        group["fingers"] += 1
-        for name in SUMMED:
-            group[name] += number(params.get(name, "0"))
+        groups[key]["fingers"].append({name: number(params.get(name, "0")) for name in SUMMED})
 
-    for (drain, gate, source, bulk, model, _, rest), group in groups.items():
-        sums = " ".join(f"{name}={group[name]:.6g}" for name in ("ad", "pd", "as", "ps", "w"))
+    devices = 0
+    for (drain, gate, source, bulk, model, length, rest), group in groups.items():
+        fingers = group["fingers"]
+        sizes = instances.get(net_key(drain, gate, source, bulk, model, length))
+        if sizes is None:
+            if not drain == gate == source:
+                raise ValueError(f"{len(fingers)} fingers {group['name']} on {drain} {gate} {source} {bulk} "
+                                 f"({model}, l={length}) match no schematic instance and are no dummy")
+            sizes = [len(fingers)]
+        elif sum(sizes) != len(fingers):
+            raise ValueError(f"{len(fingers)} fingers {group['name']} on {drain} {gate} {source} {bulk} "
+                             f"against {sum(sizes)} in the schematic's instances")
         extra = "".join(f" {name}={value}" for name, value in rest)
-        out[group["index"]] = (f"{group['name']} {drain} {gate} {source} {bulk} {model} {sums} "
-                               f"l={group['l']} ng={group['fingers']}{extra}")
-    fingers = sum(group["fingers"] for group in groups.values())
-    return "\n".join(out) + "\n", fingers, len(groups)
+        lines, start = [], 0
+        for part, size in enumerate(sizes):
+            chunk = fingers[start:start + size]
+            start += size
+            sums = " ".join(f"{name}={sum(finger[name] for finger in chunk):.6g}"
+                            for name in ("ad", "pd", "as", "ps", "w"))
+            name = group["name"] if part == 0 else f"{group['name']}_{part}"
+            lines.append(f"{name} {drain} {gate} {source} {bulk} {model} {sums} l={length} ng={size}{extra}")
+        out[group["index"]] = "\n".join(lines)
+        devices += len(sizes)
+    merged = sum(len(group["fingers"]) for group in groups.values())
+    return "\n".join(out) + "\n", merged, devices
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: python -m quoterm.fingers EXTRACTED.spice MERGED.spice")
-    with open(argv[1]) as handle:
+    if len(argv) != 4:
+        raise SystemExit("usage: python -m quoterm.fingers EXTRACTED.spice SCHEMATIC.spice MERGED.spice")
+    extracted_path, schematic_path, out_path = argv[1:]
+    with open(extracted_path) as handle:
         text = handle.read()
-    if ".subckt" not in text.lower():
-        raise SystemExit(f"{argv[1]}: no subcircuit in the extracted netlist")
-    merged, fingers, devices = merge(text)
-    with open(argv[2], "w") as handle:
-        handle.write(f"* written by python -m quoterm.fingers from {argv[1]}: parallel fingers merged\n")
+    cells = [line.split()[1] for line in joined_lines(text) if line.lower().startswith(".subckt") and len(line.split()) > 1]
+    if len(cells) != 1:
+        raise SystemExit(f"{extracted_path}: {len(cells)} subcircuits where the extraction has one")
+    with open(schematic_path) as handle:
+        instances = schematic_instances(handle.read(), cells[0])
+    merged, fingers, devices = merge(text, instances)
+    with open(out_path, "w") as handle:
+        handle.write(f"* written by python -m quoterm.fingers from {extracted_path}: parallel fingers merged "
+                     f"as the instances of {schematic_path}\n")
         handle.write(merged)
-    print(f"{argv[2]}: {fingers} fingers merged into {devices} devices")
+    print(f"{out_path}: {fingers} fingers merged into {devices} devices")
 
 
 if __name__ == "__main__":
