@@ -58,3 +58,26 @@ from scratch needs gmin stepping; from the reference's nodeset, with up to
 trim search took 41 s against 88 s. In a DC sweep a change of trim code takes
 about 55 iterations, whatever the order of the codes (31 single-bit changes
 in Gray order took 15% fewer), and a 0.5 mV change of the source about 5.
+
+Merged fingers in the extracted blocks
+--------------------------------------
+Magic writes every finger of a drawn MOS as a device of its own. With all
+six blocks drawn that is about 2,200 PSP instances against about 500 in the
+schematics, and each Newton iteration costs roughly in proportion to the
+devices it loads. ``make extract`` therefore takes Magic's netlist of each
+block from ``signoff extract`` on the block's own configuration and merges
+the fingers that share all four nets, the model and the length
+(``python -m quoterm.fingers``). The whole block's configuration names the
+merged netlist as each cell's ``extracted``, so signoff matches it against
+the schematic before any bench runs.
+
+The kit draws a length error (2 nm) and a width error (4 nm) once per
+instance, whatever its size, while the threshold and mobility terms scale
+with the instance's area. At L = 0.13 um the length draw is a large part of a
+pair's offset, so merging a whole side into one device would raise it. The
+fingers of a group are therefore cut into as many devices as the schematic
+has instances on the same nets, each with that instance's finger count, and
+the merged netlist carries the schematic's mismatch draws. RF devices stay
+finger by finger, because the kit adds rgo once per instance. On the input
+stage alone, trim_steps at tt and 27 C read the same to five digits with 620
+devices and with the merged netlist (gain_mid 5.243283 against 5.243286).
