@@ -79,5 +79,7 @@ fingers of a group are therefore cut into as many devices as the schematic
 has instances on the same nets, each with that instance's finger count, and
 the merged netlist carries the schematic's mismatch draws. RF devices stay
 finger by finger, because the kit adds rgo once per instance. On the input
-stage alone, trim_steps at tt and 27 C read the same to five digits with 620
-devices and with the merged netlist (gain_mid 5.243283 against 5.243286).
+stage alone (the other blocks schematics, commit 65383bb), one trim_steps run
+at tt and 27 C read the same to six digits from Magic's 620 devices and from
+the merged 268 (gain_mid 5.243286 against 5.243289, step_min_mv 1.137726 in
+both), in 38 s against 33 s of ngspice with a loaded machine.
