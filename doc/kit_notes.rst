@@ -82,4 +82,8 @@ finger by finger, because the kit adds rgo once per instance. On the input
 stage alone (the other blocks schematics, commit 65383bb), one trim_steps run
 at tt and 27 C read the same to six digits from Magic's 620 devices and from
 the merged 268 (gain_mid 5.243286 against 5.243289, step_min_mv 1.137726 in
-both), in 38 s against 33 s of ngspice with a loaded machine.
+both). The same deck with all six blocks drawn and merged (503 devices, the
+helpers' first layouts) ran in 33 s of ngspice against 38 s for the input
+stage's 620 devices beside the schematics (844), side by side on a loaded
+machine, so the matrix and the extracted capacitors, not only the devices,
+now set the cost.
