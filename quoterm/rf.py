@@ -170,6 +170,15 @@ def s_matrix(drive1, drive2, z0=Z0):
     return b @ np.linalg.inv(a)
 
 
+def s11_terminated(drive, z0=Z0):
+    """S11 from port 1's drive alone, which holds only while port 2 sits in z0 (no wave comes back into it)."""
+    a1 = drive["v1"] + z0 * drive["i1"]
+    a2 = drive["v2"] + z0 * drive["i2"]
+    if np.any(np.abs(a2) > 1e-6 * np.abs(a1)):
+        raise MeasurementError("port 2 is not terminated in the reference impedance, so S11 needs both drives")
+    return (drive["v1"] - z0 * drive["i1"]) / a1
+
+
 def db(values):
     return 20 * np.log10(np.abs(values))
 

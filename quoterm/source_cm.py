@@ -208,8 +208,8 @@ def sweep_steps(own, offsets):
                   "let pin_cm = (v(inp) + v(inn)) / 2",
                   "let o1_error = 1000 * ((v(xdut.o1p) + v(xdut.o1n)) / 2 - v(xdut.xcmfb.ref))",
                   f"echo point {index} offset {offset} pin_cm $&pin_cm o1_error_mv $&o1_error"]
-        steps += drives(f"sp_{index}", "1g")
-        steps += ["destroy all"]
+        # Port 2 stays in its 100 ohm, so port 1's drive alone gives Sdd11 and the gain.
+        steps += [DRIVE.format(name=f"sp_{index}_port1.txt", stop="1g"), "destroy all"]
     return steps
 
 
@@ -299,8 +299,8 @@ def read_sweep(folder, output, offsets):
 
     points = {}
     for index, offset, pin_cm, o1_error in rows:
-        frequency, drive1, s = sparam_point(folder, f"sp_{index}")
-        s11_db = float(rf.over_band(frequency, rf.db(s[:, 0, 0]), 10e6, 700e6).max())
+        frequency, drive1 = rf.read_drive(folder / f"sp_{index}_port1.txt")
+        s11_db = float(rf.over_band(frequency, rf.db(rf.s11_terminated(drive1)), 10e6, 700e6).max())
         ac_gain = rf.at_frequency(frequency, rf.db(drive1["v2"] / drive1["v1"]), GAIN_FREQUENCY)
         points[int(offset)] = {"pin_cm_v": float(pin_cm), "ac_gain_db": ac_gain, "gain_db": ac_gain,
                                "function": False, "s11_db": s11_db, "o1_error_mv": float(o1_error)}

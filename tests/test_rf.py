@@ -118,6 +118,22 @@ def test_amplifier_both_orders(tmp_path, order):
     assert figures["mu_min"] == pytest.approx(4, rel=1e-5)
 
 
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_s11_from_one_drive(tmp_path, order):
+    simulate(tmp_path, "sparam.sp", "amplifier", order=order)
+    frequency, drive1 = rf.read_drive(tmp_path / "sp_port1.txt")
+    _, s = measured_s(tmp_path)
+    assert np.allclose(rf.s11_terminated(drive1), s[:, 0, 0], atol=1e-9)
+    assert np.allclose(rf.s11_terminated(drive1), 1 / 9, atol=1e-6)
+
+    # port 2's drive has a wave coming into port 2, so it cannot stand for port 1's
+    _, drive2 = rf.read_drive(tmp_path / "sp_port2.txt")
+    swapped = {"v1": drive2["v2"], "i1": drive2["i2"], "v2": drive2["v1"], "i2": drive2["i1"]}
+    assert np.allclose(rf.s11_terminated(swapped), s[:, 1, 1], atol=1e-9)
+    with pytest.raises(rf.MeasurementError):
+        rf.s11_terminated(drive2)
+
+
 def test_repeated_frequency_columns(tmp_path):
     simulate(tmp_path, "sparam.sp", "l_section",
              edit=lambda text: text.replace("set wr_singlescale\n", ""))
