@@ -32,8 +32,8 @@ rsn sn inn 50
 
 xdut inp inn outp outn ibias pd trim0 trim1 trim2 trim3 trim4 vdd 0 quoterm
 
-* The reference's intended state (quoterm/startup.py, NODESET), a start for the op
-.nodeset v(xdut.xbias.a)=0.389 v(xdut.xbias.b)=0.740 v(xdut.xbias.s)=0.142 v(xdut.vbn)=0.446
+* The intended state (quoterm/startup.py, NODESET), a start for the op
+.nodeset v(xdut.xbias.a)=0.389 v(xdut.xbias.b)=0.740 v(xdut.xbias.s)=0.142 v(xdut.vbn)=0.446 v(inp)=0.883 v(inn)=0.883 v(xdut.o1p)=0.883 v(xdut.o1n)=0.883 v(xdut.o2p)=0.941 v(xdut.o2n)=0.941 v(outp)=1.064 v(outn)=1.064 v(xdut.vctl)=0.537 v(xdut.vbc)=0.441 v(xdut.xcmfb.ref)=0.884 v(xdut.xcmfb.sense)=0.883 v(xdut.xin.tail)=0.359 v(xdut.xgain.tail)=0.363 v(xdut.xdac.unit)=0.370 v(xdut.xdac.pgate)=0.604 v(xdut.xdac.drive_bias)=0.599 v(xdut.xdac.gate_high)=0.704 v(xdut.xdac.gate_low)=0.664 v(xdut.xdac.drain_left)=0.717 v(xdut.xdac.drain_right)=0.782 v(xdut.xdac.mirror_right)=0.386
 
 * load: 100 ohm differential, centre tap open, 100 fF a pin
 rlp outp lmid 50

@@ -20,9 +20,17 @@ SETTLED_SPAN = 0.5e-6
 PIN_CURRENT = 100e-6
 START_LIMIT = 1e-3
 
-# The reference's intended state, from this bench's op at tt. Newton only
-# starts there, so the same guess serves every corner.
-NODESET = {"xdut.xbias.a": 0.389, "xdut.xbias.b": 0.740, "xdut.xbias.s": 0.142, "xdut.vbn": 0.446}
+# The intended state, from ops at tt: the reference, then the signal path and
+# the DAC. Newton only starts there, so the same guess serves every corner. With
+# six blocks extracted, an op at ss_cold took 22 iterations from it against 228
+# from the reference's four nodes alone.
+NODESET = {"xdut.xbias.a": 0.389, "xdut.xbias.b": 0.740, "xdut.xbias.s": 0.142, "xdut.vbn": 0.446,
+           "inp": 0.883, "inn": 0.883, "xdut.o1p": 0.883, "xdut.o1n": 0.883, "xdut.o2p": 0.941,
+           "xdut.o2n": 0.941, "outp": 1.064, "outn": 1.064, "xdut.vctl": 0.537, "xdut.vbc": 0.441,
+           "xdut.xcmfb.ref": 0.884, "xdut.xcmfb.sense": 0.883, "xdut.xin.tail": 0.359, "xdut.xgain.tail": 0.363,
+           "xdut.xdac.unit": 0.370, "xdut.xdac.pgate": 0.604, "xdut.xdac.drive_bias": 0.599,
+           "xdut.xdac.gate_high": 0.704, "xdut.xdac.gate_low": 0.664, "xdut.xdac.drain_left": 0.717,
+           "xdut.xdac.drain_right": 0.782, "xdut.xdac.mirror_right": 0.386}
 
 # Design supply current in mA by (process, vdd, temp, res, cap), from
 # supply_op_ma of this bench under signoff sim, with the extracted input stage
@@ -125,7 +133,7 @@ def deck(title, header, netlist, extra="", transient=False):
 
 def nodeset_lines():
     values = " ".join(f"v({node})={value}" for node, value in NODESET.items())
-    return f"\n* intended state of the reference\n.nodeset {values}"
+    return f"\n* intended state\n.nodeset {values}"
 
 
 def operating_point(output):
