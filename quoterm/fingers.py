@@ -12,7 +12,7 @@ The kit draws a length and a width error once per instance, unscaled by size,
 so the number of instances sets the mismatch that a group of fingers carries.
 Each group is therefore cut into as many devices as the schematic has
 instances on the same nets, model and length, each with that instance's
-fingers. A group with no such instances must be a dummy (gate, drain and
+fingers and name. A group with no such instances must be a dummy (gate, drain and
 source on one net) and becomes one device. RF devices (rfmode=1) stay finger
 by finger, because the kit adds rgo once per instance.
 
@@ -82,7 +82,8 @@ def schematic_instances(text, cell):
             if params.get("rfmode", "0") != "0":
                 continue
             fingers = int(number(params.get("ng", "1")) + 0.5)
-            found.setdefault(net_key(drain, gate, source, bulk, model, params["l"]), []).append(fingers)
+            name = line.split()[0]
+            found.setdefault(net_key(drain, gate, source, bulk, model, params["l"]), []).append((name, fingers))
     if not found:
         raise ValueError(f"no MOS instance of {cell} in the schematic")
     return found
@@ -112,27 +113,33 @@ def merge(text, instances):
             out.append(None)
         groups[key]["fingers"].append({name: number(params.get(name, "0")) for name in SUMMED})
 
+    # Each merged device takes its schematic instance's name, so a bench can
+    # probe it as it would the schematic's; a dummy keeps Magic's.
+    taken = {line.split()[0].lower() for line in out if line and line.split() and line[0] not in "*."}
     devices = 0
     for (drain, gate, source, bulk, model, length, rest), group in groups.items():
         fingers = group["fingers"]
-        sizes = instances.get(net_key(drain, gate, source, bulk, model, length))
-        if sizes is None:
+        parts = instances.get(net_key(drain, gate, source, bulk, model, length))
+        if parts is None:
             if not drain == gate == source:
                 raise ValueError(f"{len(fingers)} fingers {group['name']} on {drain} {gate} {source} {bulk} "
                                  f"({model}, l={length}) match no schematic instance and are no dummy")
-            sizes = [len(fingers)]
-        elif sum(sizes) != len(fingers):
+            parts = [(group["name"], len(fingers))]
+        elif sum(size for _, size in parts) != len(fingers):
             raise ValueError(f"{len(fingers)} fingers {group['name']} on {drain} {gate} {source} {bulk} "
-                             f"against {sum(sizes)} in the schematic's instances")
+                             f"against {sum(size for _, size in parts)} in the schematic's instances")
+        elif any(name.lower() in taken for name, _ in parts):
+            raise ValueError(f"a schematic instance of {', '.join(name for name, _ in parts)} shares its name "
+                             f"with an element of the extraction")
         extra = "".join(f" {name}={value}" for name, value in rest)
         lines, start = [], 0
-        for part, size in enumerate(sizes):
+        for name, size in parts:
             chunk = fingers[start:start + size]
             start += size
-            sums = " ".join(f"{name}={sum(finger[name] for finger in chunk):.6g}"
-                            for name in ("ad", "pd", "as", "ps", "w"))
-            name = group["name"] if part == 0 else f"{group['name']}_{part}"
+            sums = " ".join(f"{key}={sum(finger[key] for finger in chunk):.6g}"
+                            for key in ("ad", "pd", "as", "ps", "w"))
             lines.append(f"{name} {drain} {gate} {source} {bulk} {model} {sums} l={length} ng={size}{extra}")
+        sizes = parts
         out[group["index"]] = "\n".join(lines)
         devices += len(sizes)
     merged = sum(len(group["fingers"]) for group in groups.values())

@@ -46,8 +46,8 @@ def test_fingers_merge_as_the_schematic_instances():
     text, count, written = merged()
     assert (count, written) == (7, 4)
     found = devices(text)
-    # the four fingers on a, g, vss split as XA1 (3) and XA2 (1), in the extraction's order
-    nets, params = found["X1"]
+    # the four fingers on a, g, vss split as XA1 (3) and XA2 (1), named after them
+    nets, params = found["XA1"]
     assert nets == ["a", "g", "vss", "vss", "sg13_lv_nmos"]
     assert params["ng"] == "3"
     assert fingers.number(params["w"]) == pytest.approx(15e-6)
@@ -56,10 +56,10 @@ def test_fingers_merge_as_the_schematic_instances():
     assert fingers.number(params["as"]) == pytest.approx(3e-12 + 10e-12 + 3e-12)
     assert fingers.number(params["pd"]) == pytest.approx(2e-6 + 40e-6 + 2e-6)
     assert fingers.number(params["ps"]) == pytest.approx(4e-6 + 20e-6 + 4e-6)
-    nets, params = found["X1_1"]
+    nets, params = found["XA2"]
     assert params["ng"] == "1" and fingers.number(params["w"]) == pytest.approx(5e-6)
     assert params["pre_layout"] == "0"
-    for name in ("X2", "X3", "X4", "X9"):
+    for name in ("X1", "X2", "X3", "X4", "X7", "X9"):
         assert name not in found
 
 
@@ -71,7 +71,7 @@ def test_dummies_rf_and_capacitors():
     for name in ("X5", "X6"):
         assert found[name][1]["rfmode"] == "1" and "ng" not in found[name][1]
     assert "C1 a vss 2f" in text
-    assert found["X7"][1]["ng"] == "1"
+    assert found["XP"][1]["ng"] == "1"
 
 
 def test_finger_count_against_the_schematic():
@@ -81,6 +81,11 @@ def test_finger_count_against_the_schematic():
     short = EXTRACTED.replace("X4 a g vss vss", "X4 a g2 vss vss")
     with pytest.raises(ValueError):
         fingers.merge(short, fingers.schematic_instances(SCHEMATIC, "cell"))
+
+
+def test_schematic_name_taken_by_the_extraction_fails():
+    with pytest.raises(ValueError, match="shares its name"):
+        fingers.merge(EXTRACTED.replace("C1 a vss 2f", "XP a vss 2f"), fingers.schematic_instances(SCHEMATIC, "cell"))
 
 
 def test_garbled_input_fails():
@@ -98,7 +103,7 @@ def test_files(tmp_path):
     extracted.write_text(EXTRACTED)
     schematic.write_text(SCHEMATIC)
     fingers.main(["fingers", str(extracted), str(schematic), str(out)])
-    assert "X1_1" in out.read_text()
+    assert "XA2 " in out.read_text()
     extracted.write_text("* nothing\n")
     with pytest.raises(SystemExit):
         fingers.main(["fingers", str(extracted), str(schematic), str(out)])
