@@ -24,14 +24,11 @@ XM2B8 o2p i2n tail vss sg13_lv_nmos w=30u l=0.13u ng=6
 
 * loads
 * 170 ohm drops 0.255 V, which leaves the DAC's PMOS sources their headroom
-XRL2A vdd o2n vss rppd w=6u l=3.654u
-XRL2B vdd o2p vss rppd w=6u l=3.654u
+* The length sits on the 5 nm drawing grid that DRC asks of the layout.
+XRL2A vdd o2n vss rppd w=6u l=3.655u
+XRL2B vdd o2p vss rppd w=6u l=3.655u
 
 * tail
 XMT tail vbn vss vss sg13_lv_nmos w=300u l=0.5u ng=60 ; 30 bias units, 3 mA
 
-* wire loads
-XCW1 o2p vss cparasitic c=20f
-XCW2 o2n vss cparasitic c=20f
-XCW3 tail vss cparasitic c=10f
 .ends quoterm_gain_stage
