@@ -40,12 +40,8 @@ XMTB srcb vbn vss vss sg13_lv_nmos w=265u l=0.5u ng=53
 
 * back-termination
 * 50 ohm to vdd per side also sets the output common mode near 1.06 V
-XRBA vdd outn vss rppd w=12u l=2.038u
-XRBB vdd outp vss rppd w=12u l=2.038u
+* The length sits on the 5 nm drawing grid that DRC asks of the layout.
+XRBA vdd outn vss rppd w=12u l=2.04u
+XRBB vdd outp vss rppd w=12u l=2.04u
 
-* wire loads
-XCW1 outp vss cparasitic c=30f
-XCW2 outn vss cparasitic c=30f
-XCW3 srca vss cparasitic c=10f
-XCW4 srcb vss cparasitic c=10f
 .ends quoterm_output_stage
