@@ -35,6 +35,8 @@ O2_BUS = 0.8
 O2_SPACE = 0.8
 TAIL_BUS = 1.2
 LOAD_DROP = 1.5
+# A drop widens over each o2 bus it lands on, for its Via3 cuts.
+LANDING = 2.5
 TAIL_STRAP = 2.0
 VDD_BAR = 3.0
 # pair drain strip step: width, length down from the top of the fingers
@@ -259,7 +261,7 @@ ring_bus = (resistor_y + LOAD_L + 1.43, resistor_y + LOAD_L + 2.43)
 bus("ring", *ring_bus, bus_left, bus_right)
 vdd_bar = (ring_bus[1] + BUS_SPACE + 0.3, ring_bus[1] + BUS_SPACE + 0.3 + VDD_BAR)
 near_ends = {"A": "o2n", "B": "o2p"}
-lower_half = halves["lower"][0]
+upper_half, lower_half = halves["upper"][0], halves["lower"][0]
 lower_o2 = {net: (lower_half.y(y1), lower_half.y(y0)) for net, (y0, y1) in drain_y["lower"].items()}
 
 x = centre_x - row_width / 2
@@ -286,8 +288,9 @@ for kind, side_name in resistors:
         load_drops.append(centre)
         # the drop goes on to the lower row's o2 bus, so no side strap carries a row's current
         rect(METAL4, centre - LOAD_DROP / 2, lower_o2[net][0], centre + LOAD_DROP / 2, near_pad[3])
-        vias(VIA3, centre - LOAD_DROP / 2, drain_y["upper"][net][0], centre + LOAD_DROP / 2, drain_y["upper"][net][1])
-        vias(VIA3, centre - LOAD_DROP / 2, lower_o2[net][0], centre + LOAD_DROP / 2, lower_o2[net][1])
+        for y0, y1 in (upper_half.y(drain_y["upper"][net][0]), upper_half.y(drain_y["upper"][net][1])), lower_o2[net]:
+            rect(METAL4, centre - LANDING / 2, y0, centre + LANDING / 2, y1)
+            vias(VIA3, centre - LANDING / 2, y0, centre + LANDING / 2, y1)
         # far end up to the vdd bar, as wide as the head
         rect(METAL4, far_pad[0], far_pad[1], far_pad[2], vdd_bar[1])
     x += w + RESISTOR_GAP
@@ -351,7 +354,6 @@ def edge_pin(net, y0, y1, left=True):
     draw.label(METAL3, net, ring_x[0] + 0.5 if left else ring_x[1] - 0.5, (y0 + y1) / 2)
 
 
-upper_half = halves["upper"][0]
 for net in ("i2p", "i2n"):
     y0, y1 = gate_y["upper"][net]
     edge_pin(net, upper_half.y(y0), upper_half.y(y1))

@@ -32,12 +32,12 @@ STRAP_SPACE = 0.5
 
 # metal sized for the worst DC current (doc/output_stage_currents.rst)
 VSS_BUS = 1.2
-SOURCE_BUS = 1.2
+SOURCE_BUS = 1.6
 OUT_BUS = 1.6
 TAIL_BUS = 1.2
 LOAD_DROP = 3.0
 TAIL_STRAP = 2.0
-VDD_BAR = 5.0
+VDD_BAR = 5.5
 PAIR_DRAIN_STRIP = 0.24
 TAIL_DRAIN_STRIP = 0.34
 TAIL_SOURCE_STRIP = 0.35
