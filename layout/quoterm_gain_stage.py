@@ -22,8 +22,10 @@ PAIR_PITCH = 4.0
 TAIL_GAP = 0.7
 RESISTOR_GAP = 1.0
 DUMMY_RESISTOR_W = 2.0
-NARROW_BUS = 0.8
 BUS_SPACE = 0.5
+# Narrow gate buses far apart keep o1's load and the i2p to i2n coupling small.
+GATE_BUS = 0.5
+GATE_SPACE = 1.0
 GROUP_SPACE = 3.0
 STRAP = 1.0
 STRAP_SPACE = 0.5
@@ -77,8 +79,8 @@ class Half:
 
 # half-row bus stack, from the middle line outwards
 MIDDLE_TOP = MIDDLE_BUS / 2
-FAR_GATE = (MIDDLE_TOP + BUS_SPACE, MIDDLE_TOP + BUS_SPACE + NARROW_BUS)
-NEAR_GATE = (FAR_GATE[1] + BUS_SPACE, FAR_GATE[1] + BUS_SPACE + NARROW_BUS)
+FAR_GATE = (MIDDLE_TOP + GATE_SPACE, MIDDLE_TOP + GATE_SPACE + GATE_BUS)
+NEAR_GATE = (FAR_GATE[1] + GATE_SPACE, FAR_GATE[1] + GATE_SPACE + GATE_BUS)
 ROW_Y = NEAR_GATE[1] + 1.1
 GATE_BAR = (ROW_Y - 0.8, ROW_Y - 0.5)
 

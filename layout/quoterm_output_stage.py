@@ -24,8 +24,10 @@ PAIR_PITCH = 3.5
 TAIL_GAP = 0.7
 RESISTOR_GAP = 1.0
 DUMMY_RESISTOR_W = 2.0
-NARROW_BUS = 0.8
 BUS_SPACE = 0.5
+# Narrow gate buses far apart keep o2's load and the i3p to i3n coupling small.
+GATE_BUS = 0.5
+GATE_SPACE = 1.0
 GROUP_SPACE = 3.0
 STRAP = 1.0
 STRAP_SPACE = 0.5
@@ -79,8 +81,8 @@ class Half:
 # middle channel, local y from the degeneration resistor's centre line outwards
 HEAD = (0.53, 0.83)
 SOURCE_Y = (1.6, 1.6 + SOURCE_BUS)
-FAR_GATE = (SOURCE_Y[1] + BUS_SPACE, SOURCE_Y[1] + BUS_SPACE + NARROW_BUS)
-NEAR_GATE = (FAR_GATE[1] + BUS_SPACE, FAR_GATE[1] + BUS_SPACE + NARROW_BUS)
+FAR_GATE = (SOURCE_Y[1] + GATE_SPACE, SOURCE_Y[1] + GATE_SPACE + GATE_BUS)
+NEAR_GATE = (FAR_GATE[1] + GATE_SPACE, FAR_GATE[1] + GATE_SPACE + GATE_BUS)
 ROW_Y = NEAR_GATE[1] + 1.1
 GATE_BAR = (ROW_Y - 0.8, ROW_Y - 0.5)
 STRIP_MIDDLE = (SOURCE_Y[0] + SOURCE_Y[1]) / 2
@@ -237,32 +239,38 @@ for name, half in tail_halves.items():
         x += width + TAIL_GAP
     mos(half, x, dummy_ng * finger, TAIL_L, dummy_ng, None, None, dummy=True)
 
-# i3p, i3n and vbn straps on the left edge
-i3p_strap = (min(0.0, centre_x - tail_width / 2) - STRAP_SPACE - STRAP, min(0.0, centre_x - tail_width / 2) - STRAP_SPACE)
+# i3p and i3n straps beside the pair, vbn beside the tails
+# The pair's buses stop at the pair, and only the pins run on to the edges,
+# so the wider tail rows add no length to the buses on o2.
+i3p_strap = (-STRAP_SPACE - STRAP, -STRAP_SPACE)
 i3n_strap = (i3p_strap[0] - STRAP_SPACE - STRAP, i3p_strap[0] - STRAP_SPACE)
-bus_left, bus_right = i3n_strap[0] - 0.1, max(pair_width, centre_x + tail_width / 2) + STRAP_SPACE
+tail_left = centre_x - tail_width / 2
+vbn_strap = (tail_left - STRAP_SPACE - STRAP, tail_left - STRAP_SPACE)
+pair_left, pair_right = i3n_strap[0] - 0.1, pair_width + STRAP_SPACE
+tail_bus_left, tail_bus_right = vbn_strap[0] - 0.1, centre_x + tail_width / 2 + STRAP_SPACE
+bus_left, bus_right = min(pair_left, tail_bus_left), max(pair_right, tail_bus_right)
 
 # pair buses
 for net, (y0, y1) in (("srca", SOURCE_Y), ("srcb", (-SOURCE_Y[1], -SOURCE_Y[0]))):
-    bus(net, y0, y1, bus_left, bus_right)
+    bus(net, y0, y1, pair_left, pair_right)
 for name, (half, *_) in halves.items():
     for net, (y0, y1) in gate_y[name].items():
-        bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
+        bus(net, half.y(y0), half.y(y1), pair_left, pair_right)
     for net, (y0, y1) in drain_y[name].items():
-        bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
+        bus(net, half.y(y0), half.y(y1), pair_left, pair_right)
 
 # tail buses
-bus("vss", tail_middle + VSS_Y[0], tail_middle + VSS_Y[1], bus_left, bus_right)
+bus("vss", tail_middle + VSS_Y[0], tail_middle + VSS_Y[1], tail_bus_left, tail_bus_right)
 for name, half in tail_halves.items():
-    bus("vbn", half.y(NEAR_GATE[0]), half.y(NEAR_GATE[1]), bus_left, bus_right)
+    bus("vbn", half.y(NEAR_GATE[0]), half.y(NEAR_GATE[1]), tail_bus_left, tail_bus_right)
     for net, (y0, y1) in tail_drain_y[name].items():
-        bus(net, half.y(y0), half.y(y1), bus_left, bus_right)
+        bus(net, half.y(y0), half.y(y1), tail_bus_left, tail_bus_right)
 
 # tail gate buses join on Metal2 beside the rows
 y0, y1 = min(box.bottom for box in buses["vbn"]), max(box.top for box in buses["vbn"])
-rect(METAL2, i3p_strap[0] + 0.2, y0, i3p_strap[1] - 0.2, y1)
+rect(METAL2, vbn_strap[0] + 0.2, y0, vbn_strap[1] - 0.2, y1)
 for box in buses["vbn"]:
-    vias(VIA2, i3p_strap[0] + 0.2, box.bottom, i3p_strap[1] - 0.2, box.top)
+    vias(VIA2, vbn_strap[0] + 0.2, box.bottom, vbn_strap[1] - 0.2, box.top)
 
 # gate buses join on Metal4 beside the rows
 for net, (x0, x1) in (("i3p", i3p_strap), ("i3n", i3n_strap)):
@@ -363,7 +371,7 @@ stack(METAL3, METAL5, *vdd_box)
 edge_bottom = ring_y[0] - 1.0
 vss_box = buses["vss"][0]
 straps = sorted(centre for centres in strap_centres.values() for centre in centres)
-gaps = sorted([bus_left, bus_right] + [centre + sign * (TAIL_STRAP / 2 + 0.5) for centre in straps for sign in (-1, 1)])
+gaps = sorted([tail_bus_left, tail_bus_right] + [centre + sign * (TAIL_STRAP / 2 + 0.5) for centre in straps for sign in (-1, 1)])
 for x0, x1 in zip(gaps[0::2], gaps[1::2]):
     if x1 - x0 > 1.0:
         stack(METAL3, METAL5, x0, vss_box.bottom, x1, vss_box.top)
@@ -373,22 +381,22 @@ stack(METAL1, METAL5, centre_x - 2.0, edge_bottom + 0.08, centre_x + 2.0, ring_y
 
 
 # pins at the edges
-def edge_pin(net, y0, y1, left=True):
+def edge_pin(net, y0, y1, left=True, start=None):
     if left:
-        rect(METAL3, ring_x[0], y0, bus_left, y1)
+        rect(METAL3, ring_x[0], y0, bus_left if start is None else start, y1)
     else:
-        rect(METAL3, bus_right, y0, ring_x[1], y1)
+        rect(METAL3, bus_right if start is None else start, y0, ring_x[1], y1)
     draw.label(METAL3, net, ring_x[0] + 0.5 if left else ring_x[1] - 0.5, (y0 + y1) / 2)
 
 
 for net in ("i3p", "i3n"):
     y0, y1 = gate_y["upper"][net]
-    edge_pin(net, upper.y(y0), upper.y(y1))
+    edge_pin(net, upper.y(y0), upper.y(y1), start=pair_left)
 for net in ("outn", "outp"):
     y0, y1 = drain_y["upper"][net]
-    edge_pin(net, upper.y(y0), upper.y(y1), left=False)
+    edge_pin(net, upper.y(y0), upper.y(y1), left=False, start=pair_right)
 upper_tail = tail_halves["upper"]
-edge_pin("vbn", upper_tail.y(NEAR_GATE[0]), upper_tail.y(NEAR_GATE[1]))
+edge_pin("vbn", upper_tail.y(NEAR_GATE[0]), upper_tail.y(NEAR_GATE[1]), start=tail_bus_left)
 draw.label(METAL5, "vdd", centre_x, vdd_box[3] - 0.5)
 draw.label(METAL5, "vss", centre_x, edge_bottom + 0.5)
 
