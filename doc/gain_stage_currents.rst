@@ -204,9 +204,9 @@ Margin is the limit divided by the density.
    * - vss pin, taken from one end
      - Metal5
      - 4.39
-     - 15.35 um
-     - 0.29 mA/um
-     - 7.0
+     - 15.75 um
+     - 0.28 mA/um
+     - 7.2
 
 The worst path is the top of a pair drain strip at a margin of 1.31. The
 strip gathers its two fingers' current along its 5 um, so only its top
@@ -230,19 +230,23 @@ no device current flows in them.
 The gate buses, vbn and the o2 pins carry no DC current beyond gate leakage.
 Contacts are the PCells' own and are not in the table.
 
-The stage is 48.82 um by 66.62 um (3,252 um²). Its extracted wiring is
-58.7 fF on o2p and 60.8 fF on o2n, of which 33 to 35 fF is to the tail node
+The stage is 48.82 um by 68.22 um (3,330 um²). Its extracted wiring is
+58.7 fF on o2p and 60.9 fF on o2n, of which 33 to 35 fF is to the tail node
 and 11.9 fF between o2p and o2n, against the 20 fF a side that the schematic
-had estimated (``signoff run signoff/quoterm_gain_stage.toml -j 2``, commit
-eac809a). Drawing the o2 buses 2.5 um apart in place of 0.8 um took the
-coupling between them only from 11.8 to 9.0 fF (``signoff extract``, an
-uncommitted trial on branch h1), so most of it lies elsewhere, and the buses
-were left at 0.8 um.
+had estimated. The gate buses add 45.0 fF to each o1, 5.4 fF of it between
+i2p and i2n (``signoff run signoff/quoterm_gain_stage.toml -j 2``, commit
+f07388b). The o2 to tail part lies in the kit's own source and drain strips:
+leaving the drain strips at 0.16 um took it only from 32.9 to 31.4 fF, and
+drawing the o2 buses 2.5 um apart in place of 0.8 um took the coupling
+between them only from 11.8 to 9.0 fF (``signoff extract``, uncommitted
+trials on branch h1). The gate buses were 0.8 um wide and 0.5 um apart at
+first, with 53.7 fF on each o1 and 9.5 fF between i2p and i2n, and are now
+0.5 um wide and 1.0 um apart.
 
 In the whole block at ss_cold, with the input stage extracted and every
-other block a schematic without wire loads, the bandwidth is 1.320 GHz; with
-this stage's extracted netlist as well it is 1.192 GHz, and Sdd21 moves from
+other block a schematic without wire loads, the bandwidth is 1.320 GHz. With
+this stage's extracted netlist as well it is 1.194 GHz, and Sdd21 moves from
 15.458 to 15.441 dB. Both come from ``signoff sim CONFIG sparam --corner
-ss_cold --samples 0 -j 1`` on commit eac809a, the first with
+ss_cold --samples 0 -j 1`` on commit f07388b, the first with
 signoff/quoterm.toml and the second with a scratch copy of it that gives
 this stage its layout key.

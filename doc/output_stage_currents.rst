@@ -213,15 +213,15 @@ with a via every 0.49 um, the table gives the pair's combined capacity.
    * - vss pads on the tails' source bus
      - Via3, Via4
      - 7.83
-     - 196 cuts each
-     - 0.040 mA/cut
-     - 10.0
+     - 190 cuts each
+     - 0.041 mA/cut
+     - 9.7
    * - vss pin, taken from one end
      - Metal5
      - 7.83
-     - 19.65 um
-     - 0.40 mA/um
-     - 5.0
+     - 20.05 um
+     - 0.39 mA/um
+     - 5.1
 
 The worst path is a pair source strip where it crosses the channel on
 Metal2 alone, at a margin of 1.34. Inside the row the same strip has Metal1
@@ -251,18 +251,63 @@ which the other side's back-termination feeds. The output pins carry that
 is the case with no load. The gate buses and vbn carry no DC current beyond
 gate leakage. Contacts are the PCells' own and are not in the table.
 
-The stage is 66.92 um by 83.90 um (5,615 um²). Its extracted wiring is
-66.1 fF on i3p and 66.2 fF on i3n, which load o2, against nothing that the
-schematic had estimated there, and 135 fF on outp and 137 fF on outn, against
-30 fF (``signoff run signoff/quoterm_output_stage.toml -j 2``, commit
-eac809a). Of each output's wiring, 80 fF is to its own side's source node,
-along the drain and source strips.
+The stage is 65.42 um by 85.50 um (5,593 um²). Its extracted wiring is
+52.5 fF on i3p and 52.3 fF on i3n, which load o2, 6.6 fF of it between the
+two, against nothing that the schematic had estimated there, and 132 fF on
+outp and 134 fF on outn, against 30 fF (``signoff run
+signoff/quoterm_output_stage.toml -j 2``, commit f07388b). Of each output's
+wiring, 80 fF is to its own side's source node, along the drain and source
+strips. The pair's buses stop at the pair, and only the pins run on to the
+edges past the wider tail rows. With the buses across the whole width and
+the gate buses 0.8 um wide and 0.5 um apart, the first drawing had 66.1 fF
+on each input and 13.3 fF between them.
 
-In the whole block at ss_cold, with the input stage extracted and every
-other block a schematic without wire loads, the bandwidth is 1.320 GHz, and
-µ at least 1.82. With this stage extracted as well they are 1.213 GHz and
-1.36, and with the gain stage extracted too, 1.103 GHz and 1.34, with Sdd21
-15.43 dB and the worst Sdd11 at that corner -11.24 dB. All come from
-``signoff sim CONFIG sparam --corner ss_cold --samples 0 -j 1`` on commit
-eac809a, with signoff/quoterm.toml and with scratch copies of it that give
-the drawn stages their layout keys.
+In the whole block, with the input stage extracted and every other block a
+schematic without wire loads, the bandwidth is 1.320 GHz at ss_cold and µ at
+least 1.82. With this stage extracted as well they are 1.238 GHz and 1.37.
+The table gives the whole block with all three stages extracted, from
+``signoff sim CONFIG sparam --corner tt,ss_hot,ss_cold,ss_hot_wcs,ff_cold
+--samples 0 -j 2`` on commit f07388b, with signoff/quoterm.toml and with a
+scratch copy of it that gives the gain and output stages their layout keys.
+Every row still holds, and the bandwidth keeps 12.7% over its 1 GHz at
+ss_cold. The larger output capacitance costs µ most, through Sdd22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth, input stage drawn (GHz)
+     - Bandwidth, three stages drawn (GHz)
+     - µ, three stages drawn
+     - Sdd21, three stages drawn (dB)
+     - Worst Sdd11, three stages drawn (dB)
+   * - tt
+     - 1.469
+     - 1.263
+     - 1.39
+     - 15.96
+     - -12.70
+   * - ss_hot
+     - 1.630
+     - 1.388
+     - 1.40
+     - 15.10
+     - -13.85
+   * - ss_cold
+     - 1.320
+     - 1.127
+     - 1.36
+     - 15.43
+     - -11.25
+   * - ss_hot_wcs
+     - 1.399
+     - 1.183
+     - 1.36
+     - 16.12
+     - -11.24
+   * - ff_cold
+     - 1.529
+     - 1.333
+     - 1.41
+     - 16.37
+     - -14.82
