@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ibias vdd vbn 100u
 xmb vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
-* input: differential about 0.9 V, the o1 level that feeds it
+* input: differential about 0.9 V, inside the 0.80 to 0.95 V that o1 sits at over the corners
 vcm cm 0 0.9
 vd d 0 0
 ep i2p cm d 0 0.5

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 ibias vdd vbn 100u
 xmb vbn vbn 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
-* input: differential about 0.95 V, the o2 level that feeds it
+* input: differential about 0.95 V, inside the 0.86 to 1.01 V that o2 sits at over the corners
 vcm cm 0 0.95
 vd d 0 0
 ep i3p cm d 0 0.5
