@@ -270,7 +270,12 @@ The table gives the whole block with all three stages extracted, from
 --samples 0 -j 2`` on commit f07388b, with signoff/quoterm.toml and with a
 scratch copy of it that gives the gain and output stages their layout keys.
 Every row still holds, and the bandwidth keeps 12.7% over its 1 GHz at
-ss_cold. The larger output capacitance costs µ most, through Sdd22.
+ss_cold. The larger output capacitance costs µ most, through Sdd22. The
+function bench on the same scratch configuration (``signoff sim CONFIG
+function``, the five corners, same commit) reads 13.40 dB (ss_cold) to
+15.11 dB against the row's 12 dB, with the output common mode at 0.993 V
+(ss_hot) to 1.125 V, and the stability bench puts o1's common mode at
+0.799 to 0.949 V.
 
 .. list-table::
    :header-rows: 1
