@@ -192,7 +192,7 @@ sides = {"A": "srca", "B": "srcb"}
 
 pair_drains = drain_stack(finger, [OUT_BUS, OUT_BUS])
 upper, lower = Half(0.0, 1), Half(0.0, -1)
-# srca runs above the resistor, srcb below it: (near bus, near head) for each half
+# srca runs above XRS and srcb below it, so each row has its own near source bus
 halves = {"upper": (upper, upper_row, ("i3p", "i3n"), ("outn", "outp"), "srca", False),
           "lower": (lower, lower_row, ("i3n", "i3p"), ("outp", "outn"), "srcb", True)}
 gate_y, drain_y = {}, {}
@@ -215,7 +215,7 @@ degeneration = draw.pcell("rppd", w=um(DEGENERATION_W), l=um(DEGENERATION_L), b=
 degeneration_x = centre_x - DEGENERATION_W / 2
 top.insert(db.DCellInstArray(degeneration.cell_index(), db.DTrans(db.DVector(snap(degeneration_x), snap(-DEGENERATION_L / 2)))))
 assert abs(DEGENERATION_L / 2 + 0.13 - HEAD[0]) < 1e-9
-assert degeneration_x < 1 * PAIR_PITCH + STRIP_INSET and degeneration_x + DEGENERATION_W > PAIR_UNITS * PAIR_PITCH + device_width(PAIR_L, PAIR_NG) - STRIP_INSET
+assert degeneration_x < PAIR_PITCH + STRIP_INSET and degeneration_x + DEGENERATION_W > PAIR_UNITS * PAIR_PITCH + device_width(PAIR_L, PAIR_NG) - STRIP_INSET
 
 # tail rows: the two tails interleaved column by column, swapped between the rows
 tail_rows = {"upper": "AB" * (len(TAIL_COLUMNS) // 2), "lower": "BA" * (len(TAIL_COLUMNS) // 2)}
