@@ -206,10 +206,5 @@ XOFFL drain_left pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFFR drain_right pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFFU unit pd_on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* wire loads
-XCW1 o1p vss cparasitic c=10f
-XCW2 o1n vss cparasitic c=10f
-XCW3 unit vss cparasitic c=20f
-XCW4 pgate vss cparasitic c=10f
 .ends quoterm_trim_dac
 

@@ -1,0 +1,536 @@
+# quoterm_trim_dac layout from the kit's SG13_dev PCells
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
+from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, VIA1, VIA2, VIA3, VIA4  # noqa: E402
+
+import klayout.db as db  # noqa: E402
+
+OUTPUT = globals().get("output") or "build/gds/quoterm_trim_dac.gds"
+TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
+
+# unit array, from the centre out: each bit's units sit in point-symmetric
+# pairs about bit 0's unit (D: XUD, N: XNSD)
+ARRAY = ["4342434",
+         "34N4D43",
+         "4210124",
+         "34D4N43",
+         "4342434"]
+UNIT = dict(w=33.6, l=4.0, ng=6)
+
+# placement
+DEVICE_GAP = 0.7
+TRACK = 0.6
+TRACK_SPACE = 0.5
+ROW_GAP = 1.5
+WELL_GAP = 3.0
+SPINE_SPACE = 0.6
+EDGE = 3.0
+# metal sized for the worst DC current (doc/trim_dac_currents.rst)
+WIDE = {"o1p": 1.2, "o1n": 1.2, "vdd": 1.2, "vss": 1.2,
+        "leg0": 0.8, "leg1": 0.8, "leg2": 0.8, "leg3": 0.8, "leg4": 0.8}
+SPINE = {"o1p": 1.2, "o1n": 1.2, "leg4": 0.8, "leg3": 0.8}
+
+draw.start("quoterm_trim_dac")
+top, layout = draw.top, draw.layout
+rect, vias, stack, label = draw.rect, draw.vias, draw.stack, draw.label
+
+# every routed shape by net, for the short check at the end
+routed = []
+
+
+def wire(layer, net, x0, y0, x1, y1):
+    box = rect(layer, x0, y0, x1, y1)
+    routed.append((layer, net, box))
+    return box
+
+
+class Device:
+    def __init__(self, name, kind, w, l, ng, d=None, g=None, s=None, dummy=False):
+        self.name, self.kind, self.w, self.l, self.ng = name, kind, w, l, ng
+        self.d, self.g, self.s, self.dummy = d, g, s, dummy
+        self.width = draw.device_width(l, ng)
+        self.finger = w / ng
+
+
+def nmos(name, w, l, ng, d, g, s):
+    return Device(name, "nmos", w, l, ng, d, g, s)
+
+
+def pmos(name, w, l, ng, d, g, s="vdd"):
+    return Device(name, "pmos", w, l, ng, d, g, s)
+
+
+def dummy(kind, w, l, ng):
+    return Device("dummy", kind, w, l, ng, dummy=True)
+
+
+class Row:
+    """Devices in a line, with Metal3 tracks for gates and sources below and drains above."""
+
+    def __init__(self, name, kind, devices, below_first=None, tracks=None):
+        self.name, self.kind, self.devices = name, kind, devices
+        power = "vdd" if kind == "pmos" else "vss"
+        below, above = [], []
+        for device in devices:
+            if device.dummy:
+                continue
+            for net in (device.s, device.g):
+                if net not in below:
+                    below.append(net)
+            if device.d not in above:
+                above.append(device.d)
+        if tracks:
+            below = [net for net in tracks[0] if net in below] + [net for net in below if net not in tracks[0]]
+            above = list(tracks[1]) + [net for net in above if net not in tracks[1]]
+        # The power track lies lowest, so the well tap joins it at the row's left end.
+        if power in below:
+            below.remove(power)
+            below.insert(0, power)
+        elif kind == "pmos" and devices and not all(device.dummy for device in devices):
+            below.insert(0, power)
+        self.below, self.above, self.power = below, above, power
+        self.width = sum(device.width for device in devices) + DEVICE_GAP * (len(devices) - 1)
+
+    def place(self, x0, base):
+        self.x0, self.x1 = x0, x0 + self.width
+        self.tracks = {}
+        y = base
+        for net in self.below:
+            width = WIDE.get(net, TRACK)
+            self.tracks.setdefault(net, []).append((y, y + width, "below"))
+            y += width + TRACK_SPACE
+        self.tap_y = y + 0.1
+        self.device_y = self.tap_y + 2.3
+        finger = max(device.finger for device in self.devices)
+        y = self.device_y + finger + 1.45
+        for net in self.above:
+            width = WIDE.get(net, TRACK)
+            self.tracks.setdefault(net, []).append((y, y + width, "above"))
+            y += width + TRACK_SPACE
+        self.top = y - TRACK_SPACE
+        self.base = base
+        x = x0
+        self.positions = []
+        for device in self.devices:
+            self.positions.append(x)
+            x += device.width + DEVICE_GAP
+
+    def track(self, net, side):
+        for y0, y1, where in self.tracks[net]:
+            if where == side:
+                return y0, y1
+        raise KeyError((self.name, net, side))
+
+
+def gate_strap(x, device, base, bar_x):
+    pitch = device.l + draw.FINGER_SPACE
+    for k in range(device.ng):
+        centre = x + draw.GATE_INSET + k * pitch + device.l / 2
+        rect(GATPOLY, centre - device.l / 2, base - 0.55, centre + device.l / 2, base - 0.1)
+        rect(CONT, centre - 0.08, base - 0.73, centre + 0.08, base - 0.57)
+    rect(GATPOLY, bar_x[0], base - 0.8, bar_x[1], base - 0.5)
+    rect(METAL1, bar_x[0], base - 0.8, bar_x[1], base - 0.5)
+
+
+def draw_device(row, device, x):
+    cell = draw.pcell(device.kind, w=draw.um(device.w), l=draw.um(device.l), ng=str(device.ng))
+    if abs(cell.dbbox().width() - device.width) > 1e-6 and device.kind == "nmos":
+        raise RuntimeError(f"{device.kind} w={device.w} l={device.l} ng={device.ng} is not drawn at the expected finger pitch")
+    base = row.device_y
+    draw.place(cell, x, base)
+    pitch = device.l + draw.FINGER_SPACE
+    strips = [x + draw.STRIP_INSET + k * pitch for k in range(device.ng + 1)]
+    centres = [x + draw.GATE_INSET + k * pitch + device.l / 2 for k in range(device.ng)]
+    drains = strips[1::2]
+    top_of_fingers = base + device.finger
+    bar = (top_of_fingers + 0.55, top_of_fingers + 0.95)
+
+    if device.dummy:
+        # LVS drops a device whose drain, gate and source share one net, so the
+        # dummies tie all three to the well or substrate tap below them.
+        gate_strap(x, device, base, (strips[0], strips[-1] + draw.STRIP_W))
+        rect(METAL1, strips[0], bar[0], strips[-1] + draw.STRIP_W, bar[1])
+        for strip in strips:
+            rect(METAL1, strip, base - 0.6, strip + draw.STRIP_W, bar[0] + 0.05)
+        middle = (strips[0] + strips[-1] + draw.STRIP_W) / 2
+        rect(METAL1, middle - 0.2, row.tap_y + 0.3, middle + 0.2, base - 0.7)
+        return
+
+    bar_x = (centres[0] - 0.15, max(centres[-1], drains[-1] + draw.STRIP_W / 2) + 0.15)
+    gate_strap(x, device, base, bar_x)
+
+    # drain bar
+    bar_left, bar_right = drains[0] - 0.06, drains[-1] + draw.STRIP_W + 0.06
+    rect(METAL1, bar_left, bar[0], bar_right, bar[1])
+    for strip in drains:
+        rect(METAL1, strip, top_of_fingers - 0.1, strip + draw.STRIP_W, bar[0] + 0.05)
+    vias(VIA1, bar_left, bar[0], bar_right, bar[1], margin_x=0.01)
+    wire(METAL2, device.d, bar_left, bar[0], bar_right, bar[1])
+    drain_track = row.track(device.d, "above")
+    gate_track = row.track(device.g, "below")
+    source_track = row.track(device.s, "below")
+
+    # sources down to their track
+    margin = min(0.24, (device.finger - 0.19) / 2)
+    for strip in strips[0::2]:
+        left, right = strip + draw.STRIP_W / 2 - 0.105, strip + draw.STRIP_W / 2 + 0.105
+        rect(METAL1, left, base, right, top_of_fingers)
+        vias(VIA1, left, base + margin, right, top_of_fingers - margin, margin_x=0.01, margin_y=0.0)
+        wire(METAL2, device.s, left, source_track[0], right, top_of_fingers - max(margin - 0.05, 0.0))
+        vias(VIA2, left, source_track[0], right, source_track[1], margin_x=0.01)
+
+    # gate and drain stubs over the drain columns
+    for strip in drains:
+        centre = strip + draw.STRIP_W / 2
+        vias(VIA1, centre - 0.15, base - 0.8, centre + 0.15, base - 0.5, margin_x=0.055, margin_y=0.055)
+        wire(METAL2, device.g, centre - 0.15, gate_track[0], centre + 0.15, base - 0.5)
+        vias(VIA2, centre - 0.15, gate_track[0], centre + 0.15, gate_track[1], margin_x=0.055)
+        wire(METAL2, device.d, centre - 0.15, bar[0], centre + 0.15, drain_track[1])
+        vias(VIA2, centre - 0.15, drain_track[0], centre + 0.15, drain_track[1], margin_x=0.055)
+
+
+# rows, top to bottom
+def interleave(pattern, names):
+    counters = {key: 0 for key in names}
+    order = []
+    for key in pattern:
+        counters[key] += 1
+        order.append(names[key][counters[key] - 1])
+    return order
+
+
+logic_p, logic_n = [], []
+for bit in range(5):
+    logic_p += [pmos(f"XINV{bit}P", 1, 0.13, 1, f"bit{bit}_n", f"trim{bit}"), pmos(f"XBUF{bit}P", 1, 0.13, 1, f"bit{bit}", f"bit{bit}_n")]
+    logic_n += [nmos(f"XINV{bit}N", 0.5, 0.13, 1, f"bit{bit}_n", f"trim{bit}", "vss"), nmos(f"XBUF{bit}N", 0.5, 0.13, 1, f"bit{bit}", f"bit{bit}_n", "vss")]
+logic_p += [pmos("XPDP", 0.5, 2, 1, "pd_n", "pd"), pmos("XPBP", 1, 0.13, 1, "pd_on", "pd_n"),
+            pmos("XOFFP", 1, 0.13, 1, "pgate", "pd_n"), pmos("XOFFB", 1, 0.13, 1, "drive_bias", "pd_n"),
+            pmos("XOFFL", 1, 0.13, 1, "drain_left", "pd_n"), pmos("XOFFR", 1, 0.13, 1, "drain_right", "pd_n"),
+            pmos("XRCSP", 10, 0.13, 2, "drive_bias", "pd_on", "return4")]
+logic_n += [nmos("XPDN", 0.5, 2, 1, "pd_n", "pd", "vss"), nmos("XPBN", 0.5, 0.13, 1, "pd_on", "pd_n", "vss"),
+            nmos("XOFFU", 1, 0.13, 1, "unit", "pd_on", "vss"), nmos("XRCS", 10, 0.13, 2, "drive_bias", "pd_n", "return4")]
+
+# drive mirrors, then the common-mode return with o1p's and o1n's units alternating about its diode
+drive = interleave("ABABABABA", {"A": [pmos(f"XPA{k}", 20, 2, 4, "gate_high", "drive_bias") for k in range(1, 6)],
+                                 "B": [pmos(f"XPB{k}", 40, 2, 8, "drive_bias", "drive_bias") for k in range(1, 5)]})
+ret = interleave("PNPNPNPNDNPNPNPNP", {"P": [pmos(f"XPSP{k}", 21, 0.5, 3, "o1p", "pgate") for k in range(1, 9)],
+                                       "N": [pmos(f"XPSN{k}", 21, 0.5, 3, "o1n", "pgate") for k in range(1, 9)],
+                                       "D": [pmos("XPSD", 21, 0.5, 3, "pgate", "pgate")]})
+return_dummy = dummy("pmos", 21, 0.5, 3)
+drive_row = drive + [return_dummy] + ret + [return_dummy]
+
+# each diode beside its copy, ABBA
+mirror_dummy = dummy("pmos", 10, 2, 2)
+left = interleave("DOODDOOD", {"D": [pmos(f"XPL{k}", 80, 2, 16, "drain_left", "drain_left") for k in range(1, 5)],
+                               "O": [pmos(f"XPLO{k}", 80, 2, 16, "unit", "drain_left") for k in range(1, 5)]})
+right = interleave("DOODDOOD", {"D": [pmos(f"XPR{k}", 80, 2, 16, "drain_right", "drain_right") for k in range(1, 5)],
+                                "O": [pmos(f"XPRO{k}", 80, 2, 16, "mirror_right", "drain_right") for k in range(1, 5)]})
+
+# reference pair, cross-coupled
+pair_dummy = dummy("nmos", 10, 1, 2)
+pair = interleave("LRRLRLLR", {"L": [nmos(f"XMRL{k}", 80, 1, 16, "drain_left", "gate_high", "ref_tail") for k in range(1, 5)],
+                               "R": [nmos(f"XMRR{k}", 80, 1, 16, "drain_right", "gate_low", "ref_tail") for k in range(1, 5)]})
+bias = [nmos("XMRT1", 10, 0.5, 2, "ref_tail", "vbn", "vss"), nmos("XNB1", 10, 0.5, 2, "drive_bias", "vbn", "vss"),
+        nmos("XNB2", 5, 0.5, 1, "drive_bias", "vbn", "vss"), nmos("XNB3", 5, 0.5, 1, "drive_bias", "vbc", "vss"),
+        nmos("XMRT2", 10, 0.5, 2, "ref_tail", "vbn", "vss"), nmos("XMG1", 12, 1, 2, "gate_high", "gate_high", "drive_source")]
+bias += interleave("DOOD", {"D": [nmos(f"XNR{k}", 20, 4, 4, "mirror_right", "mirror_right", "vss") for k in (1, 2)],
+                            "O": [nmos(f"XNRO{k}", 20, 4, 4, "unit", "mirror_right", "vss") for k in (1, 2)]})
+
+# steering switches, each bit's pair side by side
+switches = []
+for bit in (4, 3, 2, 1, 0):
+    units = 2 ** bit
+    switches += [nmos(f"XSP{bit}", 0.7 * units, 0.13, units, "o1p", f"bit{bit}", f"leg{bit}"),
+                 nmos(f"XSN{bit}", 0.7 * units, 0.13, units, "o1n", f"bit{bit}_n", f"leg{bit}")]
+
+# unit array with its dummy ring
+unit_dummy = dummy("nmos", UNIT["w"], UNIT["l"], UNIT["ng"])
+unit_names = {"D": iter(["XUD1", "XUD2"]), "N": iter(["XNSD1", "XNSD2"])}
+bit_count = {bit: 0 for bit in range(5)}
+unit_rows = []
+unit_tracks = (["vss", "unit"], ["leg4", "leg3", "leg2", "leg1", "leg0", "unit", "pgate"])
+for pattern in ARRAY:
+    devices = [unit_dummy]
+    for key in pattern:
+        if key in "DN":
+            name = next(unit_names[key])
+            drain = "unit" if key == "D" else "pgate"
+        else:
+            bit = int(key)
+            bit_count[bit] += 1
+            name = f"XU{bit}_{bit_count[bit]:02d}"
+            drain = f"leg{bit}"
+        devices.append(nmos(name, UNIT["w"], UNIT["l"], UNIT["ng"], drain, "unit", "vss"))
+    unit_rows.append(devices + [unit_dummy])
+assert all(bit_count[bit] == 2 ** bit for bit in range(5))
+
+rows = [Row("logic_p", "pmos", logic_p),
+        Row("drive", "pmos", drive_row),
+        Row("mirror_left", "pmos", [mirror_dummy] + left + [mirror_dummy]),
+        Row("mirror_right", "pmos", [mirror_dummy] + right + [mirror_dummy]),
+        Row("pair", "nmos", [pair_dummy] + pair + [pair_dummy]),
+        Row("bias", "nmos", bias),
+        Row("logic_n", "nmos", logic_n),
+        Row("switches", "nmos", switches),
+        Row("dummies_top", "nmos", [unit_dummy] * 9)]
+rows += [Row(f"units{index}", "nmos", devices, tracks=unit_tracks) for index, devices in enumerate(unit_rows)]
+rows += [Row("dummies_bottom", "nmos", [unit_dummy] * 9)]
+
+# drive resistors, all rppd: (name, w, l, bottom net, top net), a dummy at each end
+RESISTORS = [("dummy", 1.0, 98.2, "vss", "vss"),
+             ("XRC4", 1.0, 98.2, "return4", "return3"),
+             ("XRC3", 1.0, 98.2, "return2", "return3"),
+             ("XRC2", 1.0, 98.2, "return2", "return1"),
+             ("XRC1", 1.0, 98.2, "gate_low", "return1"),
+             ("XRB", 1.0, 63.7, "gate_low", "drive_tap"),
+             ("XRA", 2.0, 9.85, "gate_low", "gate_high"),
+             ("XRST", 2.0, 9.73, "vss", "drive_tap"),
+             ("XRS", 2.0, 2.6, "drive_source", "drive_tap"),
+             ("dummy", 2.0, 9.85, "vss", "vss")]
+RESISTOR_GAP = 1.0
+resistor_nets = ["return4", "gate_low", "drive_source", "gate_high"]
+pin_nets = ["o1p", "o1n", "vbn", "vbc", "pd"]
+trim_nets = [f"trim{bit}" for bit in range(5)]
+
+# spines: one Metal4 column a net, left of the rows
+track_nets = []
+for row in rows:
+    for net in row.below + row.above:
+        if net != row.power and net not in track_nets:
+            track_nets.append(net)
+order = resistor_nets + pin_nets + ["sub"] + trim_nets + ["unit", "pgate"]
+order += sorted(net for net in track_nets if net not in order)
+missing = [net for net in order if net not in track_nets and net not in ("sub",)]
+assert not missing, missing
+
+resistor_width = sum(w for _, w, *_ in RESISTORS) + RESISTOR_GAP * (len(RESISTORS) - 1)
+column_right = EDGE + max(resistor_width, 21.2)
+spine_x = {}
+x = column_right + 3.0
+for net in order:
+    width = SPINE.get(net, TRACK)
+    spine_x[net] = (x, x + width)
+    x += width + SPINE_SPACE
+rows_x0 = x + 3.0
+
+# rows from the bottom up
+y = EDGE + 1.0
+for row in reversed(rows):
+    row.place(rows_x0, y)
+    gap = WELL_GAP if row.name == "pair" else ROW_GAP
+    y = row.top + gap
+rows_top = rows[0].top
+block_right = max(row.x1 for row in rows) + 2.0
+block_top = rows_top + EDGE + 1.0
+
+spine_span = {}
+for row in rows:
+    for x, device in zip(row.positions, row.devices):
+        draw_device(row, device, x)
+
+    # tap strip under the gate bars; the wells join vdd, the substrate joins sub
+    tap_left, tap_right = row.x0 - 2.0, row.x1 + 0.4
+    if row.kind == "pmos":
+        tap = draw.pcell("ntap1", w=draw.um(draw.snap(tap_right - tap_left)), l="1u")
+        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(tap_left, row.tap_y))))
+        finger = max(device.finger for device in row.devices)
+        rect(NWELL, tap_left - 0.5, row.tap_y - 0.5, tap_right + 0.5, row.device_y + finger + 0.5)
+        vdd_track = row.track("vdd", "below")
+        vias(VIA1, tap_left + 0.3, row.tap_y + 0.1, tap_left + 1.1, row.tap_y + 0.9)
+        wire(METAL2, "vdd", tap_left + 0.3, vdd_track[0], tap_left + 1.1, row.tap_y + 0.9)
+        vias(VIA2, tap_left + 0.3, vdd_track[0], tap_left + 1.1, vdd_track[1])
+    else:
+        tap = draw.pcell("ptap1", w=draw.um(draw.snap(tap_right - tap_left)), l="1u")
+        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(tap_left, row.tap_y))))
+        x0, x1 = spine_x["sub"]
+        wire(METAL1, "sub", x0, row.tap_y + 0.1, tap_left + 1.0, row.tap_y + 0.9)
+        stack(METAL1, METAL4, x0, row.tap_y + 0.1, x1, row.tap_y + 0.9)
+        routed.append((METAL3, "sub", db.DBox(x0, row.tap_y + 0.1, x1, row.tap_y + 0.9)))
+        spine_span.setdefault("sub", []).append((row.tap_y + 0.1, row.tap_y + 0.9))
+
+    # tracks: power ones up to Metal5, the others to their spines
+    for net, entries in row.tracks.items():
+        for y0, y1, _ in entries:
+            if net == row.power:
+                left = row.x0 - 2.0 if row.kind == "pmos" else row.x0
+                wire(METAL3, net, left, y0, row.x1, y1)
+                stack(METAL3, METAL5, row.x0, y0, row.x1, y1)
+                continue
+            x0, x1 = spine_x[net]
+            wire(METAL3, net, x0, y0, row.x1, y1)
+            vias(VIA3, x0, y0, x1, y1)
+            spine_span.setdefault(net, []).append((y0, y1))
+
+# resistor group, bottom left
+resistor_y = EDGE + 6.5
+channel = {"return4": EDGE + 2.0, "gate_low": EDGE + 3.2, "drive_source": EDGE + 4.4}
+x = EDGE
+heads = []
+for name, w, length, bottom_net, top_net in RESISTORS:
+    cell = draw.pcell("rppd", w=draw.um(w), l=draw.um(length), b="0")
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, resistor_y))))
+    near = (x + 0.02, resistor_y - 0.43, x + w - 0.02, resistor_y - 0.13)
+    far = (x + 0.02, resistor_y + length + 0.13, x + w - 0.02, resistor_y + length + 0.43)
+    heads.append((name, near, far, bottom_net, top_net))
+    x += w + RESISTOR_GAP
+
+
+def head_via(head, net):
+    vias(VIA1, *head, margin_x=0.06, margin_y=0.055)
+    return wire(METAL2, net, *head)
+
+
+def bridge(first, last, which, net):
+    a, b = heads[first][which], heads[last][which]
+    rect(METAL1, a[0], a[1], b[2], b[3])
+
+
+# joined heads: return3 and return1 at the top, return2 and gate_low at the bottom
+bridge(1, 2, 2, "return3")
+bridge(3, 4, 2, "return1")
+bridge(2, 3, 1, "return2")
+bridge(4, 6, 1, "gate_low")
+
+# vss ends and the dummies straight up to the vss plate
+for index in (0, 7, 9):
+    near = heads[index][1]
+    stack(METAL1, METAL5, near[0], near[1] - 0.6, near[2], near[3] + 0.3)
+for index in (0, 9):
+    near, far = heads[index][1], heads[index][2]
+    head_via(far, "vss")
+    wire(METAL2, "vss", near[0] + 0.2, near[1] - 0.6, near[2] - 0.2, far[3])
+
+# drive_tap: the tops of XRB, XRST and XRS on Metal3
+tap_y = resistor_y + 63.7 + 1.2
+for index in (5, 7, 8):
+    far = heads[index][2]
+    head_via(far, "drive_tap")
+    centre = (far[0] + far[2]) / 2
+    wire(METAL2, "drive_tap", centre - 0.3, far[1], centre + 0.3, tap_y + 0.6)
+    vias(VIA2, centre - 0.3, tap_y, centre + 0.3, tap_y + 0.6, margin_x=0.055)
+wire(METAL3, "drive_tap", (heads[5][2][0] + heads[5][2][2]) / 2 - 0.3, tap_y, (heads[8][2][0] + heads[8][2][2]) / 2 + 0.3, tap_y + 0.6)
+
+
+def to_spine(net, x_from, y0, y1):
+    x0, x1 = spine_x[net]
+    wire(METAL2, net, x_from, y0, x1, y1)
+    vias(VIA2, x0, y0, x1, y1)
+    wire(METAL3, net, x0, y0, x1, y1)
+    vias(VIA3, x0, y0, x1, y1)
+    spine_span.setdefault(net, []).append((y0, y1))
+
+
+# bottom ends to their spines, each on its own Metal2 level
+for index, net in ((1, "return4"), (6, "gate_low"), (8, "drive_source")):
+    near = heads[index][1]
+    head_via(near, net)
+    centre = (near[0] + near[2]) / 2
+    level = channel[net]
+    wire(METAL2, net, centre - 0.3, level, centre + 0.3, near[3])
+    to_spine(net, centre - 0.3, level, level + 0.6)
+
+# gate_high from XRA's top over the group
+far = heads[6][2]
+head_via(far, "gate_high")
+centre = (far[0] + far[2]) / 2
+gate_high_y = resistor_y + 98.2 + 1.5
+wire(METAL2, "gate_high", centre - 0.3, far[1], centre + 0.3, gate_high_y + 0.6)
+to_spine("gate_high", centre - 0.3, gate_high_y, gate_high_y + 0.6)
+
+# spines
+for net, spans in spine_span.items():
+    x0, x1 = spine_x[net]
+    y0, y1 = min(a for a, _ in spans), max(b for _, b in spans)
+    if net in trim_nets:
+        y1 = block_top
+    if net == "sub":
+        # The taps join vss at this one point under the pin, so no device current flows in them.
+        y0 = 0.0
+        vias(VIA4, x0, 0.3, x1, EDGE - 0.3)
+    wire(METAL4, net, x0, y0, x1, y1)
+
+# decoupling: XCU on vss above the resistors, XCP on vdd at the top left
+cap_w = 20.0
+caps = {"XCU": ("unit", "vss", resistor_y + 98.2 + 4.0), "XCP": ("pgate", "vdd", block_top - EDGE - cap_w - 1.5)}
+for name, (plate, bottom, y0) in caps.items():
+    cell = draw.pcell("cmim", w=draw.um(cap_w), l=draw.um(cap_w))
+    x0 = EDGE + 0.6
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
+    # top plate: TopMetal1 out to an island on the net's spine
+    spans = spine_span[plate]
+    island_y = min(max(y0 + cap_w / 2, min(a for a, _ in spans) + 3.0), max(b for _, b in spans) - 3.0)
+    sx0, sx1 = spine_x[plate]
+    centre = (sx0 + sx1) / 2
+    island = (centre - 1.5, island_y - 1.5, centre + 1.5, island_y + 1.5)
+    wire(METAL5, plate, *island)
+    vias(VIA4, sx0, island[1], sx1, island[3])
+    for column in range(2):
+        for step in range(2):
+            vx, vy = centre - 0.63 + column * 0.84, island_y - 0.63 + step * 0.84
+            rect(TOPVIA1, vx, vy, vx + 0.42, vy + 0.42)
+    rect(TOPMETAL1, x0 + 0.55, island_y - 1.5, island[2] + 0.5, island_y + 1.5)
+    if island_y - 1.5 < y0 + 0.55 or island_y + 1.5 > y0 + cap_w - 0.55:
+        rect(TOPMETAL1, x0 + 0.55, min(island_y - 1.5, y0 + 0.55), x0 + 3.55, max(island_y + 1.5, y0 + cap_w - 0.55))
+    caps[name] = (plate, bottom, y0, x0)
+
+# vss: the bottom edge and a plate over the NMOS rows; vdd: the top edge and a plate over the PMOS rows
+nmos_rows = [row for row in rows if row.kind == "nmos"]
+pmos_rows = [row for row in rows if row.kind == "pmos"]
+wire(METAL5, "vss", 0.0, 0.0, block_right, EDGE)
+# Metal5 wider than 30 um needs slits, so the plates are teeth off the edge strips.
+TOOTH, TOOTH_GAP = 25.0, 2.0
+teeth = []
+x = rows_x0 - 2.0
+while x < block_right - 1.0:
+    teeth.append((x, min(x + TOOTH, block_right)))
+    x += TOOTH + TOOTH_GAP
+for x0, x1 in teeth:
+    wire(METAL5, "vss", x0, 0.0, x1, max(row.top for row in nmos_rows))
+wire(METAL5, "vss", 0.0, 0.0, column_right, caps["XCU"][2] + cap_w + 0.6)
+wire(METAL5, "vdd", 0.0, block_top - EDGE, block_right, block_top)
+for x0, x1 in teeth:
+    wire(METAL5, "vdd", x0, min(row.base for row in pmos_rows), x1, block_top)
+wire(METAL5, "vdd", 0.0, caps["XCP"][2] - 0.6, column_right, block_top)
+
+# pins: o1p, o1n, vbn, vbc and pd on the left edge, the trim code on the top edge
+for net in pin_nets:
+    spans = sorted(spine_span[net])
+    y0, y1 = spans[-1]
+    wire(METAL3, net, 0.0, y0, spine_x[net][1], y1)
+    label(METAL3, net, 0.5, (y0 + y1) / 2)
+for net in trim_nets:
+    x0, x1 = spine_x[net]
+    label(METAL4, net, (x0 + x1) / 2, block_top - 0.5)
+label(METAL5, "vdd", block_right / 2, block_top - 0.5)
+label(METAL5, "vss", block_right / 2, 0.5)
+
+
+# short check: routed shapes of two nets on one layer closer than 0.21 um
+def shorts():
+    found = []
+    for layer in {layer for layer, _, _ in routed}:
+        regions = {}
+        for shape_layer, net, box in routed:
+            if shape_layer == layer:
+                grown = db.DBox(box.left - 0.1, box.bottom - 0.1, box.right + 0.1, box.top + 0.1)
+                regions.setdefault(net, db.Region()).insert(db.Box.from_dbox(grown * (1 / layout.dbu)))
+        nets = sorted(regions)
+        for index, first in enumerate(nets):
+            for second in nets[index + 1:]:
+                overlap = regions[first] & regions[second]
+                if not overlap.is_empty():
+                    box = overlap.bbox()
+                    found.append(f"{layer}: {first} and {second} near ({box.left / 1000:.2f}, {box.bottom / 1000:.2f})")
+    return found
+
+
+problems = shorts()
+if problems:
+    for problem in problems[:30]:
+        print("short:", problem)
+    raise RuntimeError(f"{len(problems)} shorts between routed nets")
+
+draw.write(OUTPUT)
