@@ -29,9 +29,9 @@ WELL_GAP = 3.0
 SPINE_SPACE = 0.6
 EDGE = 3.0
 # metal sized for the worst DC current (doc/trim_dac_currents.rst)
-WIDE = {"o1p": 1.2, "o1n": 1.2, "vdd": 1.2, "vss": 1.2,
+WIDE = {"o1p": 0.8, "o1n": 0.8, "vdd": 1.2, "vss": 1.2,
         "leg0": 0.8, "leg1": 0.8, "leg2": 0.8, "leg3": 0.8, "leg4": 0.8}
-SPINE = {"o1p": 1.2, "o1n": 1.2, "leg4": 0.8, "leg3": 0.8}
+SPINE = {"o1p": 1.4, "o1n": 1.4, "leg4": 0.8, "leg3": 0.8}
 
 draw.start("quoterm_trim_dac")
 top, layout = draw.top, draw.layout
@@ -70,8 +70,9 @@ def dummy(kind, w, l, ng):
 class Row:
     """Devices in a line, with Metal3 tracks for gates and sources below and drains above."""
 
-    def __init__(self, name, kind, devices, below_first=None, tracks=None):
+    def __init__(self, name, kind, devices, tracks=None, widths=None):
         self.name, self.kind, self.devices = name, kind, devices
+        self.widths = dict(WIDE, **(widths or {}))
         power = "vdd" if kind == "pmos" else "vss"
         below, above = [], []
         for device in devices:
@@ -99,7 +100,7 @@ class Row:
         self.tracks = {}
         y = base
         for net in self.below:
-            width = WIDE.get(net, TRACK)
+            width = self.widths.get(net, TRACK)
             self.tracks.setdefault(net, []).append((y, y + width, "below"))
             y += width + TRACK_SPACE
         self.tap_y = y + 0.1
@@ -107,7 +108,10 @@ class Row:
         finger = max(device.finger for device in self.devices)
         y = self.device_y + finger + 1.45
         for net in self.above:
-            width = WIDE.get(net, TRACK)
+            if not isinstance(net, str):
+                y += net
+                continue
+            width = self.widths.get(net, TRACK)
             self.tracks.setdefault(net, []).append((y, y + width, "above"))
             y += width + TRACK_SPACE
         self.top = y - TRACK_SPACE
@@ -173,13 +177,16 @@ def draw_device(row, device, x):
     gate_track = row.track(device.g, "below")
     source_track = row.track(device.s, "below")
 
-    # sources down to their track
+    # sources down to their track from the foot of each strip
+    # Metal2 stops below the fingers, because along them it would add drain
+    # capacitance, most of all on o1, and the currents need no second layer.
     margin = min(0.24, (device.finger - 0.19) / 2)
+    foot = min(top_of_fingers - margin, base + margin + 0.68)
     for strip in strips[0::2]:
         left, right = strip + draw.STRIP_W / 2 - 0.105, strip + draw.STRIP_W / 2 + 0.105
-        rect(METAL1, left, base, right, top_of_fingers)
-        vias(VIA1, left, base + margin, right, top_of_fingers - margin, margin_x=0.01, margin_y=0.0)
-        wire(METAL2, device.s, left, source_track[0], right, top_of_fingers - max(margin - 0.05, 0.0))
+        rect(METAL1, left, base, right, foot + margin)
+        vias(VIA1, left, base + margin, right, foot, margin_x=0.01, margin_y=0.0)
+        wire(METAL2, device.s, left, source_track[0], right, foot + 0.05)
         vias(VIA2, left, source_track[0], right, source_track[1], margin_x=0.01)
 
     # gate and drain stubs over the drain columns
@@ -213,14 +220,13 @@ logic_p += [pmos("XPDP", 0.5, 2, 1, "pd_n", "pd"), pmos("XPBP", 1, 0.13, 1, "pd_
 logic_n += [nmos("XPDN", 0.5, 2, 1, "pd_n", "pd", "vss"), nmos("XPBN", 0.5, 0.13, 1, "pd_on", "pd_n", "vss"),
             nmos("XOFFU", 1, 0.13, 1, "unit", "pd_on", "vss"), nmos("XRCS", 10, 0.13, 2, "drive_bias", "pd_n", "return4")]
 
-# drive mirrors, then the common-mode return with o1p's and o1n's units alternating about its diode
+# drive mirrors; the common-mode return in a row of its own, o1p's and o1n's units alternating about its diode
 drive = interleave("ABABABABA", {"A": [pmos(f"XPA{k}", 20, 2, 4, "gate_high", "drive_bias") for k in range(1, 6)],
                                  "B": [pmos(f"XPB{k}", 40, 2, 8, "drive_bias", "drive_bias") for k in range(1, 5)]})
 ret = interleave("PNPNPNPNDNPNPNPNP", {"P": [pmos(f"XPSP{k}", 21, 0.5, 3, "o1p", "pgate") for k in range(1, 9)],
                                        "N": [pmos(f"XPSN{k}", 21, 0.5, 3, "o1n", "pgate") for k in range(1, 9)],
                                        "D": [pmos("XPSD", 21, 0.5, 3, "pgate", "pgate")]})
 return_dummy = dummy("pmos", 21, 0.5, 3)
-drive_row = drive + [return_dummy] + ret + [return_dummy]
 
 # each diode beside its copy, ABBA
 mirror_dummy = dummy("pmos", 10, 2, 2)
@@ -267,64 +273,75 @@ for pattern in ARRAY:
     unit_rows.append(devices + [unit_dummy])
 assert all(bit_count[bit] == 2 ** bit for bit in range(5))
 
+# o1p and o1n run 3 um apart, which keeps their coupling and their load small
 rows = [Row("logic_p", "pmos", logic_p),
-        Row("drive", "pmos", drive_row),
+        Row("drive", "pmos", drive),
         Row("mirror_left", "pmos", [mirror_dummy] + left + [mirror_dummy]),
         Row("mirror_right", "pmos", [mirror_dummy] + right + [mirror_dummy]),
+        Row("return", "pmos", [return_dummy] + ret + [return_dummy], tracks=(["vdd", "pgate"], ["o1p", 2.5, "o1n", 2.5, "pgate"])),
+        Row("switches", "nmos", switches, tracks=([], ["o1p", 2.5, "o1n"]), widths={"o1p": 1.4, "o1n": 1.4}),
         Row("pair", "nmos", [pair_dummy] + pair + [pair_dummy]),
         Row("bias", "nmos", bias),
         Row("logic_n", "nmos", logic_n),
-        Row("switches", "nmos", switches),
         Row("dummies_top", "nmos", [unit_dummy] * 9)]
 rows += [Row(f"units{index}", "nmos", devices, tracks=unit_tracks) for index, devices in enumerate(unit_rows)]
 rows += [Row("dummies_bottom", "nmos", [unit_dummy] * 9)]
 
-# drive resistors, all rppd: (name, w, l, bottom net, top net), a dummy at each end
-RESISTORS = [("dummy", 1.0, 98.2, "vss", "vss"),
-             ("XRC4", 1.0, 98.2, "return4", "return3"),
-             ("XRC3", 1.0, 98.2, "return2", "return3"),
-             ("XRC2", 1.0, 98.2, "return2", "return1"),
-             ("XRC1", 1.0, 98.2, "gate_low", "return1"),
-             ("XRB", 1.0, 63.7, "gate_low", "drive_tap"),
-             ("XRA", 2.0, 9.85, "gate_low", "gate_high"),
-             ("XRST", 2.0, 9.73, "vss", "drive_tap"),
+# drive resistors, all rppd, left to right: (name, w, l, bottom net, top net), a dummy at each end
+RESISTORS = [("dummy", 2.0, 9.85, "vss", "vss"),
              ("XRS", 2.0, 2.6, "drive_source", "drive_tap"),
-             ("dummy", 2.0, 9.85, "vss", "vss")]
+             ("XRST", 2.0, 9.73, "vss", "drive_tap"),
+             ("XRA", 2.0, 9.85, "gate_low", "gate_high"),
+             ("XRB", 1.0, 63.7, "gate_low", "drive_tap"),
+             ("XRC1", 1.0, 98.2, "gate_low", "return1"),
+             ("XRC2", 1.0, 98.2, "return2", "return1"),
+             ("XRC3", 1.0, 98.2, "return2", "return3"),
+             ("XRC4", 1.0, 98.2, "return4", "return3"),
+             ("dummy", 1.0, 98.2, "vss", "vss")]
 RESISTOR_GAP = 1.0
-resistor_nets = ["return4", "gate_low", "drive_source", "gate_high"]
-pin_nets = ["o1p", "o1n", "vbn", "vbc", "pd"]
+pin_nets = ["vbn", "vbc", "pd", "o1p", "o1n"]
 trim_nets = [f"trim{bit}" for bit in range(5)]
 
-# spines: one Metal4 column a net, left of the rows
+# spines: one Metal4 column a net. The pins' nets run left of the rows, o1p
+# and o1n nearest the rows with the substrate's between them, so the o1 pins
+# stay short. Every other net runs right of the rows, the resistors' and
+# capacitors' nets last, beside them.
 track_nets = []
 for row in rows:
     for net in row.below + row.above:
-        if net != row.power and net not in track_nets:
+        if isinstance(net, str) and net != row.power and net not in track_nets:
             track_nets.append(net)
-order = resistor_nets + pin_nets + ["sub"] + trim_nets + ["unit", "pgate"]
-order += sorted(net for net in track_nets if net not in order)
-missing = [net for net in order if net not in track_nets and net not in ("sub",)]
+left_order = trim_nets + ["vbn", "vbc", "pd", "o1p", "sub", "o1n"]
+last = ["unit", "pgate", "gate_high", "drive_source", "gate_low", "return4"]
+right_order = sorted(net for net in track_nets if net not in left_order + last) + last
+missing = [net for net in left_order + right_order if net not in track_nets and net != "sub"]
 assert not missing, missing
 
-resistor_width = sum(w for _, w, *_ in RESISTORS) + RESISTOR_GAP * (len(RESISTORS) - 1)
-column_right = EDGE + max(resistor_width, 21.2)
 spine_x = {}
-x = column_right + 3.0
-for net in order:
+x = 1.0
+for net in left_order:
     width = SPINE.get(net, TRACK)
     spine_x[net] = (x, x + width)
     x += width + SPINE_SPACE
-rows_x0 = x + 3.0
+rows_x0 = x + 2.4
+x = rows_x0 + max(row.width for row in rows) + 3.0
+for net in right_order:
+    width = SPINE.get(net, TRACK)
+    spine_x[net] = (x, x + width)
+    x += width + SPINE_SPACE
+column_left = x + 2.4
+resistor_width = sum(w for _, w, *_ in RESISTORS) + RESISTOR_GAP * (len(RESISTORS) - 1)
+column_right = column_left + max(resistor_width, 21.2)
+block_right = column_right + 1.0
 
 # rows from the bottom up
 y = EDGE + 1.0
 for row in reversed(rows):
     row.place(rows_x0, y)
-    gap = WELL_GAP if row.name == "pair" else ROW_GAP
+    gap = WELL_GAP if row.name == "switches" else ROW_GAP
     y = row.top + gap
-rows_top = rows[0].top
-block_right = max(row.x1 for row in rows) + 2.0
-block_top = rows_top + EDGE + 1.0
+rows_x1 = max(row.x1 for row in rows)
+block_top = rows[0].top + EDGE + 1.0
 
 spine_span = {}
 for row in rows:
@@ -360,22 +377,23 @@ for row in rows:
                 stack(METAL3, METAL5, row.x0, y0, row.x1, y1)
                 continue
             x0, x1 = spine_x[net]
-            wire(METAL3, net, x0, y0, row.x1, y1)
+            wire(METAL3, net, min(x0, row.x0), y0, max(x1, row.x1), y1)
             vias(VIA3, x0, y0, x1, y1)
             spine_span.setdefault(net, []).append((y0, y1))
 
-# resistor group, bottom left
+# resistor group, bottom right
 resistor_y = EDGE + 6.5
 channel = {"return4": EDGE + 2.0, "gate_low": EDGE + 3.2, "drive_source": EDGE + 4.4}
-x = EDGE
-heads = []
-for name, w, length, bottom_net, top_net in RESISTORS:
+x = column_left
+heads = {}
+for index, (name, w, length, bottom_net, top_net) in enumerate(RESISTORS):
     cell = draw.pcell("rppd", w=draw.um(w), l=draw.um(length), b="0")
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, resistor_y))))
     near = (x + 0.02, resistor_y - 0.43, x + w - 0.02, resistor_y - 0.13)
     far = (x + 0.02, resistor_y + length + 0.13, x + w - 0.02, resistor_y + length + 0.43)
-    heads.append((name, near, far, bottom_net, top_net))
+    heads[name if name != "dummy" else f"dummy{index}"] = (near, far)
     x += w + RESISTOR_GAP
+dummies = [name for name in heads if name.startswith("dummy")]
 
 
 def head_via(head, net):
@@ -383,40 +401,44 @@ def head_via(head, net):
     return wire(METAL2, net, *head)
 
 
-def bridge(first, last, which, net):
-    a, b = heads[first][which], heads[last][which]
+def bridge(first, last, end):
+    a, b = heads[first][end], heads[last][end]
     rect(METAL1, a[0], a[1], b[2], b[3])
 
 
-# joined heads: return3 and return1 at the top, return2 and gate_low at the bottom
-bridge(1, 2, 2, "return3")
-bridge(3, 4, 2, "return1")
-bridge(2, 3, 1, "return2")
-bridge(4, 6, 1, "gate_low")
+def centre_of(head):
+    return (head[0] + head[2]) / 2
+
+
+# joined heads: return1 and return3 at the top, gate_low and return2 at the bottom
+bridge("XRC1", "XRC2", 1)
+bridge("XRC3", "XRC4", 1)
+bridge("XRA", "XRC1", 0)
+bridge("XRC2", "XRC3", 0)
 
 # vss ends and the dummies straight up to the vss plate
-for index in (0, 7, 9):
-    near = heads[index][1]
+for name in ["XRST"] + dummies:
+    near = heads[name][0]
     stack(METAL1, METAL5, near[0], near[1] - 0.6, near[2], near[3] + 0.3)
-for index in (0, 9):
-    near, far = heads[index][1], heads[index][2]
+for name in dummies:
+    near, far = heads[name]
     head_via(far, "vss")
     wire(METAL2, "vss", near[0] + 0.2, near[1] - 0.6, near[2] - 0.2, far[3])
 
-# drive_tap: the tops of XRB, XRST and XRS on Metal3
+# drive_tap: the tops of XRS, XRST and XRB on Metal3
 tap_y = resistor_y + 63.7 + 1.2
-for index in (5, 7, 8):
-    far = heads[index][2]
+for name in ("XRS", "XRST", "XRB"):
+    far = heads[name][1]
     head_via(far, "drive_tap")
-    centre = (far[0] + far[2]) / 2
+    centre = centre_of(far)
     wire(METAL2, "drive_tap", centre - 0.3, far[1], centre + 0.3, tap_y + 0.6)
     vias(VIA2, centre - 0.3, tap_y, centre + 0.3, tap_y + 0.6, margin_x=0.055)
-wire(METAL3, "drive_tap", (heads[5][2][0] + heads[5][2][2]) / 2 - 0.3, tap_y, (heads[8][2][0] + heads[8][2][2]) / 2 + 0.3, tap_y + 0.6)
+wire(METAL3, "drive_tap", centre_of(heads["XRS"][1]) - 0.3, tap_y, centre_of(heads["XRB"][1]) + 0.3, tap_y + 0.6)
 
 
 def to_spine(net, x_from, y0, y1):
     x0, x1 = spine_x[net]
-    wire(METAL2, net, x_from, y0, x1, y1)
+    wire(METAL2, net, x0, y0, x_from, y1)
     vias(VIA2, x0, y0, x1, y1)
     wire(METAL3, net, x0, y0, x1, y1)
     vias(VIA3, x0, y0, x1, y1)
@@ -424,21 +446,45 @@ def to_spine(net, x_from, y0, y1):
 
 
 # bottom ends to their spines, each on its own Metal2 level
-for index, net in ((1, "return4"), (6, "gate_low"), (8, "drive_source")):
-    near = heads[index][1]
+for name, net in (("XRC4", "return4"), ("XRA", "gate_low"), ("XRS", "drive_source")):
+    near = heads[name][0]
     head_via(near, net)
-    centre = (near[0] + near[2]) / 2
+    centre = centre_of(near)
     level = channel[net]
     wire(METAL2, net, centre - 0.3, level, centre + 0.3, near[3])
-    to_spine(net, centre - 0.3, level, level + 0.6)
+    to_spine(net, centre + 0.3, level, level + 0.6)
 
 # gate_high from XRA's top over the group
-far = heads[6][2]
+far = heads["XRA"][1]
 head_via(far, "gate_high")
-centre = (far[0] + far[2]) / 2
+centre = centre_of(far)
 gate_high_y = resistor_y + 98.2 + 1.5
 wire(METAL2, "gate_high", centre - 0.3, far[1], centre + 0.3, gate_high_y + 0.6)
-to_spine("gate_high", centre - 0.3, gate_high_y, gate_high_y + 0.6)
+to_spine("gate_high", centre + 0.3, gate_high_y, gate_high_y + 0.6)
+
+# decoupling above the resistors: XCU on vss, XCP on vdd
+cap_w = 20.0
+caps = {"XCU": ("unit", resistor_y + 98.2 + 4.0), "XCP": ("pgate", block_top - EDGE - cap_w - 1.5)}
+cap_x = column_left + 0.6
+for name, (plate, y0) in caps.items():
+    cell = draw.pcell("cmim", w=draw.um(cap_w), l=draw.um(cap_w))
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(cap_x, y0))))
+    # top plate: TopMetal1 out to an island on the net's spine
+    spans = spine_span[plate]
+    island_y = min(max(y0 + cap_w / 2, min(a for a, _ in spans) + 3.0), max(b for _, b in spans) - 3.0)
+    sx0, sx1 = spine_x[plate]
+    centre = (sx0 + sx1) / 2
+    island = (centre - 1.5, island_y - 1.5, centre + 1.5, island_y + 1.5)
+    wire(METAL5, plate, *island)
+    vias(VIA4, sx0, island[1], sx1, island[3])
+    for column in range(2):
+        for step in range(2):
+            vx, vy = centre - 0.63 + column * 0.84, island_y - 0.63 + step * 0.84
+            rect(TOPVIA1, vx, vy, vx + 0.42, vy + 0.42)
+    plate_left, plate_right = cap_x + 0.55, cap_x + cap_w - 0.55
+    rect(TOPMETAL1, island[0] - 0.5, island_y - 1.5, plate_right, island_y + 1.5)
+    if island_y - 1.5 < y0 + 0.55 or island_y + 1.5 > y0 + cap_w - 0.55:
+        rect(TOPMETAL1, plate_left, min(island_y - 1.5, y0 + 0.55), plate_left + 3.0, max(island_y + 1.5, y0 + cap_w - 0.55))
 
 # spines
 for net, spans in spine_span.items():
@@ -452,53 +498,26 @@ for net, spans in spine_span.items():
         vias(VIA4, x0, 0.3, x1, EDGE - 0.3)
     wire(METAL4, net, x0, y0, x1, y1)
 
-# decoupling: XCU on vss above the resistors, XCP on vdd at the top left
-cap_w = 20.0
-caps = {"XCU": ("unit", "vss", resistor_y + 98.2 + 4.0), "XCP": ("pgate", "vdd", block_top - EDGE - cap_w - 1.5)}
-for name, (plate, bottom, y0) in caps.items():
-    cell = draw.pcell("cmim", w=draw.um(cap_w), l=draw.um(cap_w))
-    x0 = EDGE + 0.6
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
-    # top plate: TopMetal1 out to an island on the net's spine
-    spans = spine_span[plate]
-    island_y = min(max(y0 + cap_w / 2, min(a for a, _ in spans) + 3.0), max(b for _, b in spans) - 3.0)
-    sx0, sx1 = spine_x[plate]
-    centre = (sx0 + sx1) / 2
-    island = (centre - 1.5, island_y - 1.5, centre + 1.5, island_y + 1.5)
-    wire(METAL5, plate, *island)
-    vias(VIA4, sx0, island[1], sx1, island[3])
-    for column in range(2):
-        for step in range(2):
-            vx, vy = centre - 0.63 + column * 0.84, island_y - 0.63 + step * 0.84
-            rect(TOPVIA1, vx, vy, vx + 0.42, vy + 0.42)
-    rect(TOPMETAL1, x0 + 0.55, island_y - 1.5, island[2] + 0.5, island_y + 1.5)
-    if island_y - 1.5 < y0 + 0.55 or island_y + 1.5 > y0 + cap_w - 0.55:
-        rect(TOPMETAL1, x0 + 0.55, min(island_y - 1.5, y0 + 0.55), x0 + 3.55, max(island_y + 1.5, y0 + cap_w - 0.55))
-    caps[name] = (plate, bottom, y0, x0)
-
-# vss: the bottom edge and a plate over the NMOS rows; vdd: the top edge and a plate over the PMOS rows
+# vss: the bottom edge, teeth over the NMOS rows and a plate under the
+# resistors and XCU; vdd: the top edge, teeth over the PMOS rows and XCP's plate
 nmos_rows = [row for row in rows if row.kind == "nmos"]
 pmos_rows = [row for row in rows if row.kind == "pmos"]
 wire(METAL5, "vss", 0.0, 0.0, block_right, EDGE)
+wire(METAL5, "vdd", 0.0, block_top - EDGE, block_right, block_top)
 # Metal5 wider than 30 um needs slits, so the plates are teeth off the edge strips.
 TOOTH, TOOTH_GAP = 25.0, 2.0
-teeth = []
 x = rows_x0 - 2.0
-while x < block_right - 1.0:
-    teeth.append((x, min(x + TOOTH, block_right)))
+while x < rows_x1 + 1.0:
+    x1 = min(x + TOOTH, rows_x1 + 1.0)
+    wire(METAL5, "vss", x, 0.0, x1, max(row.top for row in nmos_rows))
+    wire(METAL5, "vdd", x, min(row.base for row in pmos_rows), x1, block_top)
     x += TOOTH + TOOTH_GAP
-for x0, x1 in teeth:
-    wire(METAL5, "vss", x0, 0.0, x1, max(row.top for row in nmos_rows))
-wire(METAL5, "vss", 0.0, 0.0, column_right, caps["XCU"][2] + cap_w + 0.6)
-wire(METAL5, "vdd", 0.0, block_top - EDGE, block_right, block_top)
-for x0, x1 in teeth:
-    wire(METAL5, "vdd", x0, min(row.base for row in pmos_rows), x1, block_top)
-wire(METAL5, "vdd", 0.0, caps["XCP"][2] - 0.6, column_right, block_top)
+wire(METAL5, "vss", column_left - 0.5, 0.0, column_right + 0.5, caps["XCU"][1] + cap_w + 0.6)
+wire(METAL5, "vdd", column_left - 0.5, caps["XCP"][1] - 0.6, column_right + 0.5, block_top)
 
-# pins: o1p, o1n, vbn, vbc and pd on the left edge, the trim code on the top edge
+# pins: vbn, vbc, pd, o1p and o1n on the left edge, the trim code on the top edge
 for net in pin_nets:
-    spans = sorted(spine_span[net])
-    y0, y1 = spans[-1]
+    y0, y1 = sorted(spine_span[net])[-1]
     wire(METAL3, net, 0.0, y0, spine_x[net][1], y1)
     label(METAL3, net, 0.5, (y0 + y1) / 2)
 for net in trim_nets:
