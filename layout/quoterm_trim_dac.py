@@ -343,6 +343,20 @@ for row in reversed(rows):
 rows_x1 = max(row.x1 for row in rows)
 block_top = rows[0].top + EDGE + 1.0
 
+# Metal5 wider than 30 um needs slits, so the power plates are teeth off the edge strips.
+TOOTH, TOOTH_GAP = 25.0, 2.0
+teeth = []
+x = rows_x0 - 2.0
+while x < rows_x1 + 1.0:
+    teeth.append((x, min(x + TOOTH, rows_x1 + 1.0)))
+    x += TOOTH + TOOTH_GAP
+
+# The vdd teeth leave the return row's o1 tracks uncovered. Its vdd track runs
+# on under the first whole tooth, which feeds the cut teeth from below.
+return_row = next(row for row in rows if row.name == "return")
+notch = (return_row.tracks["o1p"][0][0] - 1.0, return_row.top + 1.0)
+whole = next(x0 for x0, _ in teeth if x0 > return_row.x1 + 1.0)
+
 spine_span = {}
 for row in rows:
     for x, device in zip(row.positions, row.devices):
@@ -373,8 +387,9 @@ for row in rows:
         for y0, y1, _ in entries:
             if net == row.power:
                 left = row.x0 - 2.0 if row.kind == "pmos" else row.x0
-                wire(METAL3, net, left, y0, row.x1, y1)
-                stack(METAL3, METAL5, row.x0, y0, row.x1, y1)
+                right = whole + 5.0 if row is return_row else row.x1
+                wire(METAL3, net, left, y0, right, y1)
+                stack(METAL3, METAL5, row.x0, y0, right, y1)
                 continue
             x0, x1 = spine_x[net]
             wire(METAL3, net, min(x0, row.x0), y0, max(x1, row.x1), y1)
@@ -504,14 +519,16 @@ nmos_rows = [row for row in rows if row.kind == "nmos"]
 pmos_rows = [row for row in rows if row.kind == "pmos"]
 wire(METAL5, "vss", 0.0, 0.0, block_right, EDGE)
 wire(METAL5, "vdd", 0.0, block_top - EDGE, block_right, block_top)
-# Metal5 wider than 30 um needs slits, so the plates are teeth off the edge strips.
-TOOTH, TOOTH_GAP = 25.0, 2.0
-x = rows_x0 - 2.0
-while x < rows_x1 + 1.0:
-    x1 = min(x + TOOTH, rows_x1 + 1.0)
-    wire(METAL5, "vss", x, 0.0, x1, max(row.top for row in nmos_rows))
-    wire(METAL5, "vdd", x, min(row.base for row in pmos_rows), x1, block_top)
-    x += TOOTH + TOOTH_GAP
+# The switch row has no vss track, so the vss teeth stop below it and leave o1 uncovered.
+vss_top = max(row.top for row in nmos_rows if row.name != "switches")
+vdd_bottom = min(row.base for row in pmos_rows)
+for x0, x1 in teeth:
+    wire(METAL5, "vss", x0, 0.0, x1, vss_top)
+    if x0 < whole:
+        wire(METAL5, "vdd", x0, vdd_bottom, x1, notch[0])
+        wire(METAL5, "vdd", x0, notch[1], x1, block_top)
+    else:
+        wire(METAL5, "vdd", x0, vdd_bottom, x1, block_top)
 wire(METAL5, "vss", column_left - 0.5, 0.0, column_right + 0.5, caps["XCU"][1] + cap_w + 0.6)
 wire(METAL5, "vdd", column_left - 0.5, caps["XCP"][1] - 0.6, column_right + 0.5, block_top)
 
