@@ -177,7 +177,7 @@ Margin is the limit divided by the density at −20 °C, the larger current.
      - 4 cuts
      - 0.188 mA/cut
      - 2.13
-   * - Return PMOS, drain strip (two fingers)
+   * - Return PMOS, drain or source strip (two fingers)
      - Metal1
      - 0.066
      - 0.16 um
@@ -221,10 +221,10 @@ join a substrate spine of their own, which meets the vss strip at one via
 stack under the pin, so no device current flows in them.
 
 The o1 wiring is kept short: o1p and o1n each run in two rows only (the
-return and the switches), 2.5 um apart, on spines beside the rows and out to
-the left edge. The extraction gives 52.0 fF of wiring on o1p and 55.8 fF on
-o1n, of which 7.6 fF between them (``signoff run
-signoff/quoterm_trim_dac.toml`` on commit efa56e6), against the 10 fF each
-that the schematic's wire loads estimated.
+return and the switches), 2.5 um apart and with no Metal5 over them, on
+spines beside the rows and out to the left edge. The extraction gives
+45.9 fF of wiring on o1p and 48.5 fF on o1n, of which 7.6 fF between them
+(``signoff run signoff/quoterm_trim_dac.toml`` on commit 592de35), against
+the 10 fF each that the schematic's wire loads estimated.
 
 The cell is 405.06 um by 361.70 um (146,510 um²).

@@ -4,7 +4,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, VIA1, VIA2, VIA3, VIA4  # noqa: E402
+from draw import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, VIA1, VIA2, VIA3, VIA4  # noqa: E402
 
 import klayout.db as db  # noqa: E402
 
@@ -178,8 +178,8 @@ def draw_device(row, device, x):
     source_track = row.track(device.s, "below")
 
     # sources down to their track from the foot of each strip
-    # Metal2 stops below the fingers, because along them it would add drain
-    # capacitance, most of all on o1, and the currents need no second layer.
+    # Metal2 stops below the fingers: along them it would add drain capacitance,
+    # most of all on o1, and the currents need no second layer.
     margin = min(0.24, (device.finger - 0.19) / 2)
     foot = min(top_of_fingers - margin, base + margin + 0.68)
     for strip in strips[0::2]:

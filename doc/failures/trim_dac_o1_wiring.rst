@@ -23,3 +23,14 @@ rows, and the o1 pins cross only the pins' spines. Metal2 on the sources
 stops at the foot of each strip, and no Metal5 covers the o1 tracks. The
 extraction then gave 45.9 fF on o1p and 48.5 fF on o1n, 7.6 fF between them,
 still about five times the estimate.
+
+On the whole block, with the drawn input stage and the DAC's extracted
+netlist in place of its schematic, the bandwidth at ss_cold fell from
+1.293 to 1.270 GHz and the worst Sdd11 (ss_hot_wcs) rose from -11.32 to
+-11.19 dB. Both come from the sparam bench at ss_cold and ss_hot_wcs
+(``signoff sim ... sparam --samples 0``), run on signoff/quoterm.toml for
+the schematic, which has had no wire loads since commit 3d5244f, and on a
+copy of it with the DAC's layout key added for the drawing of commit
+592de35. The schematic with 46 and 48.5 fF added on o1p and o1n, in a
+scratch copy, gave 1.282 GHz and -11.31 dB, so the wiring costs less than
+half of the drop, and the rest comes from the extracted devices themselves.
