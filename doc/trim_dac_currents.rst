@@ -227,4 +227,4 @@ spines beside the rows and out to the left edge. The extraction gives
 (``signoff run signoff/quoterm_trim_dac.toml`` on commit 592de35), against
 the 10 fF each that the schematic's wire loads estimated.
 
-The cell is 405.06 um by 361.70 um (146,510 um²).
+The cell is 326.42 um by 391.40 um (127,760 um²).

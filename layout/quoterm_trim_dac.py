@@ -228,11 +228,11 @@ ret = interleave("PNPNPNPNDNPNPNPNP", {"P": [pmos(f"XPSP{k}", 21, 0.5, 3, "o1p",
                                        "D": [pmos("XPSD", 21, 0.5, 3, "pgate", "pgate")]})
 return_dummy = dummy("pmos", 21, 0.5, 3)
 
-# each diode beside its copy, ABBA
+# each diode and its copy in common centroid over two rows, ABBA over BAAB
 mirror_dummy = dummy("pmos", 10, 2, 2)
-left = interleave("DOODDOOD", {"D": [pmos(f"XPL{k}", 80, 2, 16, "drain_left", "drain_left") for k in range(1, 5)],
+left = interleave("DOODODDO", {"D": [pmos(f"XPL{k}", 80, 2, 16, "drain_left", "drain_left") for k in range(1, 5)],
                                "O": [pmos(f"XPLO{k}", 80, 2, 16, "unit", "drain_left") for k in range(1, 5)]})
-right = interleave("DOODDOOD", {"D": [pmos(f"XPR{k}", 80, 2, 16, "drain_right", "drain_right") for k in range(1, 5)],
+right = interleave("DOODODDO", {"D": [pmos(f"XPR{k}", 80, 2, 16, "drain_right", "drain_right") for k in range(1, 5)],
                                 "O": [pmos(f"XPRO{k}", 80, 2, 16, "mirror_right", "drain_right") for k in range(1, 5)]})
 
 # reference pair, cross-coupled
@@ -276,8 +276,10 @@ assert all(bit_count[bit] == 2 ** bit for bit in range(5))
 # o1p and o1n run 3 um apart, which keeps their coupling and their load small
 rows = [Row("logic_p", "pmos", logic_p),
         Row("drive", "pmos", drive),
-        Row("mirror_left", "pmos", [mirror_dummy] + left + [mirror_dummy]),
-        Row("mirror_right", "pmos", [mirror_dummy] + right + [mirror_dummy]),
+        Row("mirror_left", "pmos", [mirror_dummy] + left[:4] + [mirror_dummy]),
+        Row("mirror_left_lower", "pmos", [mirror_dummy] + left[4:] + [mirror_dummy]),
+        Row("mirror_right", "pmos", [mirror_dummy] + right[:4] + [mirror_dummy]),
+        Row("mirror_right_lower", "pmos", [mirror_dummy] + right[4:] + [mirror_dummy]),
         Row("return", "pmos", [return_dummy] + ret + [return_dummy], tracks=(["vdd", "pgate"], ["o1p", 2.5, "o1n", 2.5, "pgate"])),
         Row("switches", "nmos", switches, tracks=([], ["o1p", 2.5, "o1n"]), widths={"o1p": 1.4, "o1n": 1.4}),
         Row("pair", "nmos", [pair_dummy] + pair + [pair_dummy]),
