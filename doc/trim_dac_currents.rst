@@ -224,7 +224,7 @@ The o1 wiring is kept short: o1p and o1n each run in two rows only (the
 return and the switches), 2.5 um apart and with no Metal5 over them, on
 spines beside the rows and out to the left edge. The extraction gives
 45.9 fF of wiring on o1p and 48.5 fF on o1n, of which 7.6 fF between them
-(``signoff run signoff/quoterm_trim_dac.toml`` on commit 592de35), against
+(``signoff run signoff/quoterm_trim_dac.toml`` on commit 4e49651), against
 the 10 fF each that the schematic's wire loads estimated.
 
 The cell is 326.42 um by 391.40 um (127,760 um²).
