@@ -221,7 +221,7 @@ join a substrate spine of their own, which meets the vss strip at one via
 stack under the pin, so no device current flows in them.
 
 The o1 wiring is kept short: o1p and o1n each run in two rows only (the
-return and the switches), 2.5 um apart and with no Metal5 over them, on
+return and the switches), 3 um apart and with no Metal5 over them, on
 spines beside the rows and out to the left edge. The extraction gives
 45.9 fF of wiring on o1p and 48.5 fF on o1n, of which 7.6 fF between them
 (``signoff run signoff/quoterm_trim_dac.toml`` on commit 4e49651), against

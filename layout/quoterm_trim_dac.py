@@ -199,7 +199,6 @@ def draw_device(row, device, x):
         vias(VIA2, centre - 0.15, drain_track[0], centre + 0.15, drain_track[1], margin_x=0.055)
 
 
-# rows, top to bottom
 def interleave(pattern, names):
     counters = {key: 0 for key in names}
     order = []
@@ -209,6 +208,7 @@ def interleave(pattern, names):
     return order
 
 
+# inverters and power-down
 logic_p, logic_n = [], []
 for bit in range(5):
     logic_p += [pmos(f"XINV{bit}P", 1, 0.13, 1, f"bit{bit}_n", f"trim{bit}"), pmos(f"XBUF{bit}P", 1, 0.13, 1, f"bit{bit}", f"bit{bit}_n")]
@@ -273,7 +273,8 @@ for pattern in ARRAY:
     unit_rows.append(devices + [unit_dummy])
 assert all(bit_count[bit] == 2 ** bit for bit in range(5))
 
-# o1p and o1n run 3 um apart, which keeps their coupling and their load small
+# rows, top to bottom
+# o1p and o1n run 3 um apart, which keeps their coupling and their load small.
 rows = [Row("logic_p", "pmos", logic_p),
         Row("drive", "pmos", drive),
         Row("mirror_left", "pmos", [mirror_dummy] + left[:4] + [mirror_dummy]),

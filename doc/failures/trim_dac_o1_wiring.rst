@@ -17,7 +17,7 @@ up to that row, and each o1 track crossed a field of 50 spines to reach them.
 Fix
 ---
 The return has a row of its own directly above the switches, and in both rows
-o1p and o1n lie 2.5 um apart. Their spines sit nearest the rows with the
+o1p and o1n lie 3 um apart. Their spines sit nearest the rows with the
 substrate's spine between them, every spine but the pins' moved right of the
 rows, and the o1 pins cross only the pins' spines. Metal2 on the sources
 stops at the foot of each strip, and no Metal5 covers the o1 tracks. The
