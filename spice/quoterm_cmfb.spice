@@ -58,8 +58,4 @@ XPDP pd_n pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1
 XPBN pd_on pd_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPBP pd_on pd_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMOFF vctl pd_on vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-
-* wire loads
-XCW1 sense vss cparasitic c=10f
-XCW2 vctl vss cparasitic c=20f
 .ends quoterm_cmfb
