@@ -67,8 +67,4 @@ XOFFC vbc pd_on vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ; about 15 ohm, beside X
 XPCN pd_off pd_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XPCP pd_off pd_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XOFFB b pd_off vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* wire loads
-XCW1 vbn vss cparasitic c=50f
-XCW2 b vss cparasitic c=20f
 .ends quoterm_bias
