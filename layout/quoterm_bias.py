@@ -17,12 +17,12 @@ TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
 DEVICE_GAP = {"n": 0.6, "p": 0.7, "r": 1.0}
 TAP_DROP = 2.2
 CHANNEL_MARGIN = 0.8
-TRACK_SPACE = 0.5
-SIGNAL_TRACK = 0.5
+TRACK_SPACE = 0.3
+SIGNAL_TRACK = 0.4
 POWER_TRACK = 1.0
-SIGNAL_SPINE = 0.6
+SIGNAL_SPINE = 0.8
 POWER_SPINE = 2.0
-SPINE_SPACE = 0.6
+SPINE_SPACE = 0.4
 SIDE_MARGIN = 1.5
 STRAP = 3.0
 PLATE_LEAD = 2.0
@@ -86,6 +86,8 @@ class Block:
     def terminals(self, item, x):
         """Every stub of one item: net, x range, up or down, and the y where it leaves the item."""
         found = []
+        if item["name"] == "dummy":
+            return found
         if item["type"] == "mos":
             pitch = item["l"] + draw.FINGER_SPACE
             for k in range(item["ng"] + 1):
@@ -172,11 +174,13 @@ class Block:
             raise RuntimeError(f"{item['name']} is not drawn at the expected finger pitch")
         draw.place(device, x, base)
         pitch = l + draw.FINGER_SPACE
+        is_dummy = item["name"] == "dummy"
         for k in range(ng + 1):
             left = x + draw.STRIP_INSET + k * pitch - 0.025
             net = item["nets"]["s" if k % 2 == 0 else "d"]
-            self.own(net, METAL1, (left, base, left + 0.21, base + finger))
-            draw.vias(VIA1, left, base, left + 0.21, base + finger, margin_x=0.01, margin_y=0.05)
+            self.own(net, METAL1, (left, base - (0.55 if is_dummy else 0.0), left + 0.21, base + finger))
+            if not is_dummy:
+                draw.vias(VIA1, left, base, left + 0.21, base + finger, margin_x=0.01, margin_y=0.05)
 
         # gate bar under the fingers
         bar = (base - 0.8, base - 0.5)
@@ -186,13 +190,24 @@ class Block:
             draw.rect(GATPOLY, centre - l / 2, bar[1] - 0.05, centre + l / 2, base - 0.1)
             draw.rect(CONT, centre - 0.08, bar[0] + 0.07, centre + 0.08, bar[0] + 0.23)
         draw.rect(GATPOLY, span[0], bar[0], span[1], bar[1])
-        self.own(item["nets"]["g"], METAL1, (span[0], bar[0], span[1], bar[1]))
         middle = (centres[0] + centres[-1]) / 2
+        if is_dummy:
+            # A dummy's strips and gate join its row's tap, so LVS drops it.
+            strips = (x + draw.STRIP_INSET - 0.025, x + draw.STRIP_INSET + ng * pitch + 0.185)
+            self.own(item["nets"]["g"], METAL1, (strips[0], bar[0], strips[1], bar[1]))
+            self.own(item["nets"]["g"], METAL1, (middle - 0.2, base - TAP_DROP + 0.5, middle + 0.2, bar[0] + 0.05))
+            return
+        self.own(item["nets"]["g"], METAL1, (span[0], bar[0], span[1], bar[1]))
         draw.vias(VIA1, middle - 0.15, bar[0], middle + 0.15, bar[1], margin_x=0.055, margin_y=0.055)
 
     def draw_res(self, item, x, base):
         cell, trans, heads = self.resistor(item, x, base)
         draw.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        if item["name"] == "dummy":
+            # both heads and the body tied to the row's tap
+            low, high = heads[0], heads[-1]
+            self.own("vss", METAL1, (low.left, base - TAP_DROP + 0.5, low.right, high.top))
+            return heads
         for head, net in zip(heads, item["nets"]):
             self.own(net, METAL1, (head.left, head.bottom, head.right, head.top))
             if net not in self.links:
@@ -253,7 +268,7 @@ class Block:
         else:
             tap = draw.pcell("ptap1", w=draw.um(draw.snap(right - left)), l="1u")
             draw.place(tap, left, tap_y)
-            self.own("ring", METAL1, (0.5, tap_y + 0.08, self.right - 0.5, tap_y + 0.92))
+            self.own("vss", METAL1, (0.5, tap_y + 0.08, self.right - 0.5, tap_y + 0.92))
 
     def draw_tracks(self):
         for (net, channel), (low, high) in self.track_y.items():
@@ -284,7 +299,7 @@ class Block:
             draw.place(draw.pcell("ptap1", w="1u", l=draw.um(draw.snap(top - 2.0))), x, 1.5)
             draw.rect(METAL1, x + 0.08, 0.8, x + 0.92, 1.9)
             draw.rect(METAL1, x + 0.08, top - 0.9, x + 0.92, top + 0.2)
-        self.own("ring", METAL1, (0.5, 0.08, width - 0.5, 0.92))
+        self.own("vss", METAL1, (0.5, 0.08, width - 0.5, 0.92))
         middle = self.rows_left + self.rows_width / 2
         draw.stack(METAL1, METAL5, middle - 1.5, 0.08, middle + 1.5, 0.92)
 
