@@ -49,8 +49,9 @@ class Block:
     below. Metal4 spines on the left join a net's tracks in different channels.
     """
 
-    def __init__(self, name, rows, pins, links=(), caps=()):
+    def __init__(self, name, rows, pins, links=(), caps=(), probes=()):
         self.name, self.rows, self.pins, self.links, self.caps = name, rows, pins, set(links), caps
+        self.probes = probes
         draw.start(name)
         self.shapes, self.track_ends, self.spine_reach, self.cap_plan = {}, {}, {}, []
 
@@ -355,6 +356,11 @@ class Block:
             reach = min(ends + [self.spine_x.get(net, (1e9,))[0]]) if side == "left" else max(ends)
             self.own(net, METAL3, (edge, low, reach, high))
             draw.label(METAL3, net, edge + (0.5 if side == "left" else -0.5), (low + high) / 2)
+        for net in self.probes:
+            key = min(self.channels_of[net])
+            low, high = self.track_y[net, key]
+            ends = self.track_ends[net, key]
+            draw.label(METAL3, net, (min(ends) + max(ends)) / 2, (low + high) / 2)
         draw.label(METAL5, "vss", self.right / 2, 1.0)
         draw.label(METAL5, "vdd", self.right / 2, self.top_y)
 
