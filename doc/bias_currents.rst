@@ -34,7 +34,7 @@ the vss pin, a 3 um Metal5 strap along the bottom edge. The guard ring and
 the rows' substrate strips tie the substrate and the dummies only, and meet
 vss at one via stack under the vss pin. vdd is the same on the top edge.
 
-The cell is 90.98 um by 93.76 um (8,530 um²). ibias and pd are on Metal3 at
+The cell is 81.38 um by 93.76 um (7,630 um²). ibias and pd are on Metal3 at
 the left edge and vbn and vbc at the right, with vdd and vss on Metal5 along
 the top and bottom edges.
 
@@ -123,13 +123,13 @@ alone.
      - 0.4 um
      - 0.80
      - 3.0
-   * - a, track to spine
+   * - a, track to jumper
      - Via3
      - 0.267
      - 2 cuts
      - 0.80
      - 3.0
-   * - a, spine
+   * - a, jumper
      - Metal4
      - 0.267
      - 0.8 um
@@ -138,7 +138,7 @@ alone.
    * - vbn, track, crossing and spine
      - Metal3, Via3, Metal4
      - 0.148
-     - 0.4 um, 2 cuts, 0.8 um
+     - 0.4 um, 2 cuts, 0.8 um spine
      - 0.80
      - 5.4
    * - XRT head

@@ -15,8 +15,10 @@ inverter, clamp, return mirror, the input pair and its tail, the reference's
 half unit and diode), the PMOS row (header replica, mirrors) and the resistor
 row (sense pair and reference string). Every source and drain strip rises on
 Metal2 to a Metal3 track in the channel above its row, and every gate bar and
-lower resistor head drops to a track in the channel below. Metal4 spines at
-the left join a net's tracks in different channels.
+lower resistor head drops to a track in the channel below. A net in several
+channels is joined by a 0.8 um Metal4 jumper placed among its own stubs, so
+its tracks stay short. vdd, vss and vctl (for XCC's top plate) have spines at
+the left edge instead.
 
 The pair XM1/XM2 is drawn as its four fingers, ABBA between two dummies, so
 both devices share one centre. XMP3 sits beside XMP1 and XMP4 beside XMP2.
@@ -31,7 +33,8 @@ on the vss pin, a 3 um Metal5 strap along the bottom edge. The guard ring and
 the rows' substrate strips tie the substrate and the dummies only, and meet
 vss at one via stack under the vss pin. vdd is the same on the top edge.
 
-The cell is 56.56 um by 67.37 um (3,810 um²). Its ports are o1p, o1n, vctl,
+The cell is 45.76 um by 67.37 um (3,083 um²), with 230 fF of extracted
+wiring in all. Its ports are o1p, o1n, vctl,
 vbn and pd on Metal3 at the left edge, with vdd and vss on Metal5 along the
 top and bottom edges. The internal net ref is labelled on its track, so a
 bench can probe it on a faulty drawing too.
@@ -130,13 +133,13 @@ alone.
      - 0.4 um
      - 0.80
      - 3.1
-   * - vctl and ret, track to spine
+   * - vctl and ret, track to spine or jumper
      - Via3
      - 0.258
      - 2 cuts
      - 0.80
      - 3.1
-   * - vctl and ret spines
+   * - vctl spine, ret jumper
      - Metal4
      - 0.258
      - 0.8 um

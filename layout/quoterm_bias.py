@@ -46,7 +46,8 @@ class Block:
 
     Source and drain strips rise on Metal2 to Metal3 tracks in the channel
     above their row; gate bars and lower resistor heads drop to the channel
-    below. Metal4 spines on the left join a net's tracks in different channels.
+    below. A Metal4 jumper among a net's stubs joins its tracks in different
+    channels; vdd, vss and the MIMs' top plates have spines at the left.
     """
 
     def __init__(self, name, rows, pins, links=(), caps=(), probes=()):
@@ -122,20 +123,22 @@ class Block:
         # tracks in each channel (channel i lies below row i): rising stubs
         # land on the lower tracks, falling ones on the upper, so no two cross
         channel_nets = [dict() for _ in range(len(self.rows) + 1)]
+        centres = {}
         for index, placed in enumerate(local):
             for item, x in placed:
-                for net, _, _, way, _ in self.terminals(item, x):
+                for net, x0, x1, way, _ in self.terminals(item, x):
                     channel = index + 1 if way == "up" else index
                     channel_nets[channel].setdefault(net, set()).add(way)
+                    centres.setdefault(net, []).append((x0 + x1) / 2)
         channels_of = {}
         for channel, nets in enumerate(channel_nets):
             for net, ways in nets.items():
                 for way in ways:
                     channels_of.setdefault(net, []).append((channel, way))
 
-        # spines: vss outermost, vdd next to the rows
-        spined = [net for net, found in channels_of.items()
-                  if len(found) > 1 or net in ("vdd", "vss") or net in [cap[0] for cap in self.caps]]
+        # spines at the left for the supplies and the MIMs' top plates, vss
+        # outermost and vdd next to the rows
+        spined = [net for net in channels_of if net in ("vdd", "vss") or net in [cap[0] for cap in self.caps]]
         spined.sort(key=lambda net: (net != "vss", net == "vdd", net))
         self.spine_x, x = {}, 1.0 + SIDE_MARGIN
         for net in spined:
@@ -143,6 +146,25 @@ class Block:
             self.spine_x[net] = (x, x + width)
             x += width + SPINE_SPACE
         self.rows_left = x - SPINE_SPACE + SIDE_MARGIN + 1.0
+
+        # Any other net in several channels gets a short Metal4 jumper among
+        # its own stubs, which keeps its tracks and its capacitance short.
+        taken = []
+        for net in sorted(channels_of, key=lambda net: -len(channels_of[net])):
+            if net in self.spine_x or len(channels_of[net]) < 2:
+                continue
+            spread = sorted(centres[net])
+            middle = spread[len(spread) // 2]
+            candidates = sorted((middle + 0.1 * step for step in range(-400, 401)), key=lambda c: abs(c - middle))
+            for centre in candidates:
+                box = (centre - SIGNAL_SPINE / 2, centre + SIGNAL_SPINE / 2)
+                if box[0] > 0 and box[1] < self.rows_width and all(
+                        box[1] + SPINE_SPACE <= other[0] or box[0] >= other[1] + SPINE_SPACE for other in taken):
+                    taken.append(box)
+                    self.spine_x[net] = (box[0] + self.rows_left, box[1] + self.rows_left)
+                    break
+            else:
+                raise RuntimeError(f"no room for a jumper on {net}")
         self.right = self.rows_left + self.rows_width + SIDE_MARGIN + 1.0
 
         # vertical stack: channel, row, channel, ...
@@ -276,7 +298,8 @@ class Block:
             ends = self.track_ends.get((net, channel), [])
             x0, x1 = min(ends), max(ends)
             if net in self.spine_x:
-                x0 = min(x0, self.spine_x[net][0])
+                # past the spine, for Via3's end cap
+                x0, x1 = min(x0, self.spine_x[net][0] - 0.1), max(x1, self.spine_x[net][1] + 0.1)
                 self.spine_reach.setdefault(net, []).extend([low, high])
             self.own(net, METAL3, (x0, low, x1, high))
         for net, (x0, x1) in self.spine_x.items():
