@@ -197,3 +197,15 @@ alone.
 The worst path is the Via2 landing of a one-finger return mirror device
 (XMN5 or XMN6) with the pair fully switched, at a margin of 1.55. Balanced,
 the same cut carries 0.128 mA (margin 3.1).
+
+Notes
+-----
+
+In the whole block the drawn CMFB and bias cell cost the CMFB loop about 3°
+of phase margin. With both cells extracted (a scratch copy of the block's
+configuration that gives them their layout keys, the stability bench at the
+five corners with ``--samples 0 -j 2``, drawing of commit e0512af) the margin
+reads 61.3° (ff_cold) to 84.1° (ss_hot), 67.4° at tt, against 64.3° to
+85.4° and 70.2° on the schematics without their wire loads. A first drawing
+that joined every net on a spine at the left edge had 336 fF of wiring
+against 230 fF, and left 58.9° at tt.

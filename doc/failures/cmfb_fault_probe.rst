@@ -2,9 +2,10 @@ CMFB planted fault gave no value
 ================================
 
 The first run of the CMFB's planted fault (the pair's inputs swapped) failed
-the faults check in ``signoff run signoff/quoterm_cmfb.toml -j 2`` (commit
-123099a with the fault's patch and entry added, uncommitted on branch h3): every corner's run stopped with "vector
-xdut.ref is not available", so the row had no value to fail.
+the faults check in ``signoff run signoff/quoterm_cmfb.toml -j 2`` on
+commit 123099a with the fault's patch and entry added (uncommitted on branch
+h3). Every corner's run stopped with "vector xdut.ref is not available", so
+the row had no value to fail.
 
 Cause
 -----
