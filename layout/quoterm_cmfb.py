@@ -171,8 +171,9 @@ class Block:
         y = 1.0 + CHANNEL_MARGIN + 0.5
         self.track_y, self.bases = {}, []
         for channel, nets in enumerate(channel_nets):
-            order = sorted((way, net) for net, ways in nets.items() for way in ways)
-            for way, net in sorted(order, key=lambda pair: (pair[0] == "down", pair[1])):
+            order = sorted(((way, net) for net, ways in nets.items() for way in ways),
+                           key=lambda pair: (pair[0] == "down", pair[1]))
+            for way, net in order:
                 width = POWER_TRACK if net in ("vdd", "vss") else SIGNAL_TRACK
                 self.track_y[net, (channel, way)] = (y, y + width)
                 y += width + TRACK_SPACE
