@@ -62,28 +62,44 @@ in Gray order took 15% fewer), and a 0.5 mV change of the source about 5.
 Merged fingers in the extracted blocks
 --------------------------------------
 Magic writes every finger of a drawn MOS as a device of its own. With all
-six blocks drawn that is about 2,200 PSP instances against about 500 in the
-schematics, and each Newton iteration costs roughly in proportion to the
-devices it loads. ``make extract`` therefore takes Magic's netlist of each
-block from ``signoff extract`` on the block's own configuration and merges
-the fingers that share all four nets, the model and the length
+six blocks drawn that is about 2,300 PSP instances, where the merged
+netlists below hold about 500 (256 of them the input pair's RF fingers). ``make extract`` therefore takes Magic's netlist of each block
+from ``signoff extract`` on the block's own configuration and merges the
+fingers that share all four nets, the model and the length
 (``python -m quoterm.fingers``). The whole block's configuration names the
 merged netlist as each cell's ``extracted``, so signoff matches it against
-the schematic before any bench runs.
+the schematic before any bench runs. Every wiring capacitor of Magic's
+netlist is kept.
 
-The kit draws a length error (2 nm) and a width error (4 nm) once per
-instance, whatever its size, while the threshold and mobility terms scale
-with the instance's area. At L = 0.13 um the length draw is a large part of a
-pair's offset, so merging a whole side into one device would raise it. The
-fingers of a group are therefore cut into as many devices as the schematic
-has instances on the same nets, each with that instance's finger count, and
-the merged netlist carries the schematic's mismatch draws. RF devices stay
-finger by finger, because the kit adds rgo once per instance. On the input
-stage alone (the other blocks schematics, commit 65383bb), one trim_steps run
-at tt and 27 C read the same to six digits from Magic's 620 devices and from
-the merged 268 (gain_mid 5.243286 against 5.243289, step_min_mv 1.137726 in
-both). The same deck with all six blocks drawn and merged (503 devices, the
-helpers' first layouts) ran in 33 s of ngspice against 38 s for the input
-stage's 620 devices beside the schematics (844), side by side on a loaded
-machine, so the matrix and the extracted capacitors, not only the devices,
-now set the cost.
+Two things in the kit's lv MOS cards are set once per instance, whatever
+its number of fingers, so the instances must stay as the schematic has
+them:
+
+- The outer fringe is ``cfrw = 2e-16 / ng``. An instance's gate-source and
+  gate-drain overlap therefore carries about 1 fF each that does not grow
+  with its fingers: at 5 um and L = 0.13 um, cgsol reads 2.50 fF for one
+  finger and 1.60 fF a finger for ten (an op of the two in ngspice at tt,
+  0.6 V on the gate). Split into single fingers, the output pair's 50
+  fingers a side carry that term 50 times where its 10 instances carry it
+  10 times.
+- The mismatch draws a length error (2 nm) and a width error (4 nm) once
+  per instance, while the threshold and mobility terms scale with the
+  instance's area. At L = 0.13 um the length draw is a large part of a
+  pair's offset.
+
+The fingers of a group are therefore cut into as many devices as the
+schematic has instances on the same nets, model and length, each with that
+instance's finger count and name, so benches probe extracted devices by the
+schematic's names. RF devices stay finger by finger, because the kit adds
+rgo once per instance and the input pair is drawn as 32 instances a side.
+
+On the input stage alone (the other blocks schematics, commit 65383bb), one
+trim_steps run at tt and 27 C read the same to six digits from Magic's 620
+devices and from the merged 268 (gain_mid 5.243286 against 5.243289,
+step_min_mv 1.137726 in both). With all six blocks drawn (commit c49a71f on
+a scratch branch), the sparam bench at ss_cold read 1.341 GHz and Sdd11
+-11.32 dB on the merged netlists, and 1.105 GHz and -11.15 dB on Magic's
+netlists finger by finger: the fringe term alone is about 95 fF a side on
+o2 from the output pair's gates. With only the DAC drawn and simulated
+finger by finger (a scratch configuration on the DAC's drawing branch),
+trim_steps at tt took 696 s against 314 s on its schematic.
