@@ -243,23 +243,31 @@ named here.
      - The drawn core was over the kit's current densities (two 1 um Metal4
        tail straps at about 4.1 mA each, RL1 landing on two Via3 cuts).
      - high
-     - Fixed for the input stage. Every path is sized for ff, 1.26 V,
-       100 C with bcs resistors and at least 25% margin; the least margin is
-       1.32. Not built yet for the other five blocks, which are not drawn
-       (on the pending list).
-     - doc/input_stage_currents.rst; the stage's analog configuration and
-       every whole-block row on the new extraction.
+     - Fixed for all six blocks. Every path is sized for ff, 1.26 V,
+       100 C with bcs resistors and at least 25% margin; the DAC's paths
+       are sized at -20 C, where its unit current is larger. The least
+       margins are 1.31 (input stage, inp/inn bus), 1.31 (gain stage, the
+       top of a pair drain strip), 1.34 (output stage, a pair source strip
+       on Metal2), 1.65 (trim DAC, the o1 spine's six Via3 cuts), 1.55
+       (CMFB, a Via2 cut of XMN5 or XMN6) and 2.71 (bias cell, XMD's drain
+       Via2).
+     - The tables of Input stage currents, Gain stage currents, Output
+       stage currents, Trim DAC currents, CMFB currents and Bias cell
+       currents; each block's analog configuration; every whole-block row
+       on the six extracted blocks.
    * - 17
      - The tail current returned through the substrate ring.
      - high
-     - Fixed for the input stage. The tail returns on Metal5 to a vss pin of
-       its own, the ring ties the substrate only, and the power-down
-       buffer has its own vss line. Not built yet for the other blocks
-       (on the pending list).
-     - The layout script and its current table; DRC and LVS of
-       signoff/quoterm_input_stage.toml; an extraction with the ring's only
-       via to vss removed left no device terminal on the untied substrate
-       (doc/failures/buffer_ground_on_ring.rst).
+     - Fixed for all six blocks. In each, the device currents return on a
+       Metal5 strap along the bottom edge to the block's labelled vss pin,
+       the guard ring and the substrate strips tie the substrate and the
+       dummies only, and they meet vss at one point. The input stage's
+       power-down buffer has its own vss line.
+     - Each block's layout script and its current table; DRC and LVS of
+       each block's configuration; an extraction of the input stage with
+       the ring's only via to vss removed left no device terminal on the
+       untied substrate (the failure note Power-down buffer grounded
+       through the guard ring).
    * - 18
      - The source common-mode window was quoted for every row but measured
        for three, and above the 1.14 V supply.
@@ -332,11 +340,15 @@ named here.
    * - 24
      - Current density was to be sized from the quiescent half tail.
      - high
-     - Fixed for the input stage. Every per-side path carries 15.05 mA,
-       the whole tail after the CMFB has taken both sides' RF current at
-       the source's upper edge (0.5 V off, bcs RF). Not built yet for the
-       other blocks (on the pending list).
-     - doc/input_stage_currents.rst.
+     - Fixed for all six blocks. In the input stage every per-side path
+       carries 15.05 mA, the whole tail after the CMFB has taken both sides'
+       RF current at the source's upper edge (0.5 V off, bcs RF). In the
+       gain stage (4.39 mA tail) and the output stage (7.83 mA tail, whose
+       back-termination heads and vdd taps carry it too) every per-side path
+       carries the whole tail. The DAC's o1 paths carry all 31 units and the
+       common-mode return at the end codes.
+     - The tables of Input stage currents, Gain stage currents, Output
+       stage currents and Trim DAC currents.
    * - 25
      - The P1dB plan broke the output common mode at ss_cold and the power
        budget.
