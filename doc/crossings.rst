@@ -8,8 +8,10 @@ runs the function, sparam, noise, stability, startup and trim_steps benches
 through the configuration ``signoff/crossings/quoterm_crossings.toml``, which
 includes the sign-off configuration and adds the crossings as corners, and it
 writes every printed figure to ``build/crossings/figures.csv`` and
-``build/crossings/table.md``. The input stage is the extracted layout, and the
-other blocks are schematics, as in sign-off.
+``build/crossings/table.md``. In the runs below the input stage is the
+extracted layout and the other blocks are schematics, as sign-off had them
+then. Sign-off now simulates all six blocks extracted, and the crossings have
+not been run on that yet.
 
 Run of 2026-12-23
 -----------------

@@ -49,88 +49,95 @@ so a DC-coupled source that stays on drives no current through RL1 and RF.
 Both outputs then sit at vdd with no difference, and the pin's 100 µA flows
 into the vbc clamp, which holds ibias near 70 mV.
 
-The input stage is drawn (`layout/quoterm_input_stage.py`, from the kit's
-PCells) and every bench simulates its extracted netlist in the whole block.
-The other blocks are schematics with estimated wire loads.
+Every block is drawn, each by its own short script in `layout/` from the
+kit's PCells, and every bench simulates the six extracted blocks. Magic
+extracts each finger as a device of its own; `make extract` merges the
+fingers back into the schematic's instances before the benches run, because
+the kit's MOS cards give each instance a fringe capacitance and a mismatch
+draw of their own (see Layout below and `doc/kit_notes.rst`).
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh
-clone of commit 2d406c6 on 2026-12-24, which ended in SIGNOFF PASS for both
-configurations; the whole `.ci/run` took 1632 s on this machine's 8 cores.
-Figures are each at the five corners of the
-specification (tt, ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says
-otherwise, or over the 30 mismatch samples at tt. The input stage is its
-extracted layout in every run, marked "extracted"; the other blocks are
-schematics. The typical corner is tt, 1.2 V, 27 °C. Every bench holds pd at
-0.3·vdd, the pin's highest low level. The [datasheet](doc/datasheet.md) has
-every row at every corner, the typical curves, power-down, the model, the
-error budget and the trim yield.
+The figures below come from `signoff run signoff/quoterm.toml --only spec`
+on commit 74e6797 on 2026-12-24, which met every row; the circuits and
+layouts are those of the last commit, and the clean-clone CI run is in
+Setting up. Figures are each at the five corners of the specification (tt,
+ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says otherwise, or over
+the 30 mismatch samples at tt. All six blocks are their extracted layouts in
+every run, marked "six blocks extracted". The typical corner is tt, 1.2 V,
+27 °C. Every bench holds pd at 0.3·vdd, the pin's highest low level. The
+[datasheet](doc/datasheet.md) has every row at every corner, the typical
+curves, power-down, the model, the error budget and the trim yield.
 
 | Row | Limit | Typical | Range | Status |
 |---|---|---|---|---|
-| Sdd21 at 100 MHz | ≥ 12 dB | 15.97 dB | 15.11 to 16.39 dB | met, extracted |
-| −3 dB bandwidth | ≥ 1 GHz | 1.441 GHz | 1.291 (ss_cold) to 1.596 GHz | met, extracted |
-| Peaking | ≤ 1 dB | 0.02 dB | 0.01 to 0.02 dB | met, extracted |
-| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.76 dB | −14.86 to −11.32 dB (ss_hot_wcs) | met, extracted |
-| Noise figure at 500 MHz | ≤ 6.5 dB | 4.34 dB | 3.78 to 5.12 dB (ss_hot) | met, extracted |
-| Offset sigma before trim | ≤ 4 mV | 0.81 mV | 30 samples | met, extracted |
-| Offset after trim at 27 °C | ±1 mV | | −0.59 to +0.57 mV | met, extracted |
-| Offset at −20 and 100 °C, code held | ±2 mV | | −0.70 to +0.60 mV | met, extracted |
-| Supply power | ≤ 26 mW | 23.90 mW | tt only | met, extracted |
-| Function, 100 MHz sine, typical | ≥ 12 dB | 14.30 dB | tt only | met, extracted |
-| Function, every corner | ≥ 12 dB | 14.30 dB | 13.42 (ss_cold) to 15.13 dB | met, extracted |
-| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.72 | 1.67 to 1.75 | met, extracted |
-| CMFB phase margin | ≥ 45° | 68.8° | 62.9 to 84.9° | met, extracted |
-| Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, extracted |
-| Model noise figure against .noise | ±0.5 dB | +0.005 dB | +0.004 to +0.008 dB | met, model against extracted |
-| Trim range from the untrimmed midpoint, 27 °C | ≥ +16 / ≤ −16 mV | ±17.75 mV | ±17.22 mV (ss_cold) at least; ±16.44 mV over 30 samples at tt, ss_cold and ff_cold | met, extracted |
-| Noise figure at typical (stretch) | ≤ 5 dB | 4.34 dB | tt only | met, extracted |
-| Output P1dB (stretch) | ≥ −12 dBm | −11.72 dBm | tt only | met, extracted |
+| Sdd21 at 100 MHz | ≥ 12 dB | 15.97 dB | 15.10 to 16.38 dB | met, six blocks extracted |
+| −3 dB bandwidth | ≥ 1 GHz | 1.493 GHz | 1.341 (ss_cold) to 1.654 GHz | met, six blocks extracted |
+| Peaking | ≤ 1 dB | 0.02 dB | 0.01 to 0.02 dB | met, six blocks extracted |
+| Worst Sdd11, 10 to 700 MHz | ≤ −10 dB | −12.72 dB | −14.80 to −11.27 dB (ss_hot_wcs) | met, six blocks extracted |
+| Noise figure at 500 MHz | ≤ 6.5 dB | 4.36 dB | 3.81 to 5.10 dB (ss_hot) | met, six blocks extracted |
+| Offset sigma before trim | ≤ 4 mV | 0.62 mV | 30 samples | met, six blocks extracted |
+| Offset after trim at 27 °C | ±1 mV |  | −0.54 to +0.50 mV | met, six blocks extracted |
+| Offset at −20 and 100 °C, code held | ±2 mV |  | −0.59 to +0.52 mV | met, six blocks extracted |
+| Supply power | ≤ 26 mW | 23.90 mW | tt only | met, six blocks extracted |
+| Function, 100 MHz sine, typical | ≥ 12 dB | 14.29 dB | tt only | met, six blocks extracted |
+| Function, every corner | ≥ 12 dB | 14.29 dB | 13.41 (ss_cold) to 15.12 dB | met, six blocks extracted |
+| Edwards–Sinsky µ, 10 MHz to 20 GHz | ≥ 1 | 1.42 | 1.39 to 1.45 | met, six blocks extracted |
+| CMFB phase margin | ≥ 45° | 67.7° | 61.6 to 84.5° | met, six blocks extracted |
+| Start-up settling from the ramp's start | ≤ 2 µs | 1.00 µs | 0.996 to 0.997 µs | met, six blocks extracted |
+| Model noise figure against .noise | ±0.5 dB | −0.002 dB | −0.005 to −0.0004 dB | met, model against six blocks extracted |
+| Trim range from the untrimmed midpoint, 27 °C | ≥ +16 / ≤ −16 mV | ±17.75 mV | ±17.22 mV (ss_cold) at least; +16.10 / −16.11 mV over 30 samples at tt, ss_cold and ff_cold | met, six blocks extracted |
+| Noise figure at typical (stretch) | ≤ 5 dB | 4.36 dB | tt only | met, six blocks extracted |
+| Output P1dB (stretch) | ≥ −12 dBm | −11.74 dBm | tt only | met, six blocks extracted |
 
-The offset sigma is judged on the extracted core; the offset bench cannot
-keep the schematic core once the core has its layout key, which stays on the
-pending list as a 'tool:' row, and the schematic figure of an earlier run
-(0.74 mV, `signoff sim --schematic`, commit fab1e8a) has not been made again.
+The offset sigma is judged on the six extracted blocks. The offset bench
+cannot keep the schematics once the blocks have their layout keys, which
+stays on the pending list as a 'tool:' row; on the schematics the same 30
+samples give 0.71 mV (`signoff sim signoff/quoterm.toml offset --schematic
+--corner tt --samples 30` on commit aee24d9).
 
 The project's own rows, each guarding a case found in review, all hold: the
 trim step over all 32 codes at −20, 27 and 100 °C of every corner (1.103 to
-1.189 mV against 0.8 to 1.25 mV); the step over 30 samples at 27 °C (1.035 to
-1.237 mV); the step and range at typical with rppd 3σ high and rhigh 3σ low
+1.189 mV against 0.8 to 1.25 mV); the step over 30 samples at 27 °C (1.022 to
+1.235 mV); the step and range at typical with rppd 3σ high and rhigh 3σ low
 and the reverse (1.138 to 1.160 mV, ±17.75 mV at least, trim_steps_skew); the
-CMFB's o1 error (−1.0 to +0.4 mV against ±20 mV); the model's own Sdd21 at
-100 MHz (15.12 to 16.39 dB against 12 dB); the bias reference's loop gain
+CMFB's o1 error (−1.0 to +0.45 mV against ±20 mV); the model's own Sdd21 at
+100 MHz (15.11 to 16.38 dB against 12 dB); the bias reference's loop gain
 (0.20 to 0.27 against 0.5) and its closed-loop peaking (none); the start-up
 supply current against the operating point's and the design value (1.000 and
-1.018 to 1.029); the reference's state from a .nodeset against the state from
-zero (within 0.05 mV); the source common-mode window (below); and power-down
-(below). The least margin in the trim window is 1.0%, the largest step over
-the samples (1.237 mV at tt, sample 29) against 1.25 mV; the range keeps 2.8%
-(16.44 mV at ss_cold, sample 14). That is short of the 2% the DAC aims for on
-the step's ceiling. The CI run of ad4efb9 read 1.227 mV and 16.56 mV there;
-the DAC's power-down switches added since (commits 8b80b02 and 0f9f85c) moved
-them. Scaling the step alone cannot give 2% on both: the two margins balance
-at about 1.9% with the step 0.9% smaller (XRA 0.9% shorter), which has not
-been simulated.
+1.018 to 1.030); the reference's state from a .nodeset against the state from
+zero (within 0.02 mV); the source common-mode window (below); and power-down
+(below). The least margins in the trim window are 0.6% on the range (16.10 mV
+at ss_cold, sample 9) and 1.2% on the step's ceiling (1.235 mV at tt, sample
+23), short of the 2% the DAC aims for on both. Scaling the step moves margin
+from one to the other and cannot give 2% on both.
 
-The trim DAC moved from o2 to o1 in this commit range, with its drive on rppd
-alone and the output pair cut from 12 to 10 instances a side. Against the
-CI run of fab1e8a, at each row's worst corner: bandwidth 1.124 to 1.291 GHz
-(ss_cold), worst Sdd11 −11.33 to −11.32 dB (ss_hot_wcs), noise figure 5.23
-to 5.12 dB (ss_hot), and the trim window's least margin from a miss
-(1.263 mV) to 1.8% on the step's ceiling at ad4efb9 and 1.0% at 2d406c6. The move alone gave 1.211 GHz at
-ss_cold; the 10-instance output pair took it to 1.30 GHz for 0.42 dB of
-Sdd21. The DAC's 40% larger unit current costs 0.53 mW at typical.
+With six blocks extracted, against the CI run of 2d406c6, where the input
+stage was simulated finger by finger and the other blocks were schematics
+with estimated wire loads, at each row's worst corner: bandwidth 1.291 to
+1.341 GHz (ss_cold), worst Sdd11 −11.32 to −11.27 dB (ss_hot_wcs, 0.05 dB
+of its margin), noise figure 5.12 to 5.10 dB (ss_hot), µ 1.67 to 1.39, and
+the trim step over the corners 1.103 to 1.189 mV in both. Over the samples
+the step went from 1.035–1.237 to 1.022–1.235 mV and the least range from
+16.44 to 16.10 mV, and the offset sigma from 0.81 to 0.62 mV. The
+netlists changed, so each sample's mismatch draws fall on other devices and
+the 30 samples are new draws: the corners, where no draw enters, moved by
+under 0.1% in the trim step. µ fell with the output stage's drawn wiring:
+sparam at ss_cold read 1.82 with only the input stage drawn (the other
+schematics without wire loads) and 1.37 with the output stage drawn too,
+both on Magic's netlists in scratch configurations on the output stage's
+drawing branch.
 
 Power-down, with pd at 0.7·vdd, read from transients that start at the
 powered operating point (powerdown bench with the source floating and pd_tap
 with its centre tap driven, every corner): supply current into
-vdd 2.1 µA at most with the source floating and 2.4 µA with its tap driven, and 5.5 µA at most with the source's current added and the
-centre tap at either end of the window, 0.64 or 1.14 V (row 10 µA); wake-up
-to within 5 mV on every bias node and 1% of the supply current in 0.19 to
-0.28 µs with the source floating and with the tap at either end (row 1 µs);
-entered and left during the start-up ramp, settled 1.02 µs at most from the
-ramp's start (row 2 µs); pd at 0.3·vdd moves no bias node by over 0.05 mV
+vdd 2.1 µA at most with the source floating and 2.4 µA with its tap driven,
+and 5.5 µA at most with the source's current added and the centre tap at
+either end of the window, 0.64 or 1.14 V (row 10 µA); wake-up to within 5 mV
+on every bias node and 1% of the supply current in 0.21 to 0.34 µs with the
+source floating and with the tap at either end (row 1 µs); entered and left
+during the start-up ramp, settled 1.04 µs at most from the ramp's start (row
+2 µs); pd at 0.3·vdd moves no bias node by over 0.03 mV
 (row 1 mV). Both outputs then sit at vdd with no difference, and ibias sits at
 67 to 84 mV on the vbc clamp. At ff, 1.26 V, 100 °C, which is not a corner,
 the lv tails' and the header's subthreshold leakage reached 57 µA on the DAC
@@ -142,28 +149,12 @@ milliamperes from the source's tap through the tails and fails
 pd_current_tap.
 
 The output stage's pair is 10 instances a side, degenerated by 8 Ω between
-split tails at 5.3 mA. P1dB is −11.72 dBm at typical inside 23.9 mW, and the
+split tails at 5.3 mA. P1dB is −11.74 dBm at typical inside 23.9 mW, and the
 output common mode is 0.993 V (ss_hot) to 1.126 V over the corners and
 crossings, and 0.973 V at ff, 1.14 V, 100 °C (function bench at the corners and
 crossings, commit d4d6233); the next stage must accept 0.97 V. Holding 0.99 V there by
 design would take the gain's tracking out of the output tail, and P1dB would
 keep 0.08 dB.
-
-The drawn input stage has its own sign-off, `signoff/quoterm_input_stage.toml`:
-DRC clean, LVS matched, and its gain from the gates to o1 between 2.14 and
-3.09 at the five corners (row 2.0 to 3.5), with a planted layout fault caught.
-It is 115.76 × 91.62 µm (10,605 µm²) with the power-down header and its
-buffer. Every path is sized from its current at ff, 1.26 V, 100 °C with bcs
-resistors, each per-side path for the whole tail plus the source's current
-at the window's edge, with at least 25% margin against the kit's densities
-(least margin 1.31, the inp/inn bus, `doc/input_stage_currents.rst`). RF,
-its heads and inp/inn are sized for 3.67 mA a side, the most that the
-rf_current bench's DC sweep drew with the DAC on o1 at either end code and
-the source's tap at 0.64 or 1.14 V, so the metal holds a steady input
-difference of up to 1.0 V from the 50 Ω-a-side source. The tail returns on
-Metal5 to its own vss pin; the guard ring ties the substrate only.
-
-![The drawn input stage](doc/images/quoterm_input_stage.png)
 
 A DC-coupled source brings its own common mode. With the source's centre tap
 driven off the block's own input level (0.799 to 0.949 V over the corners),
@@ -175,8 +166,8 @@ ss_hot_wcs, 0.64 to 1.14 V at ss_cold and 0.35 to 1.14 V at ff_cold (where the
 sweep ended at 600 mV below without a failure), so a source common mode of
 0.64 to 1.14 V is accepted at every corner (source_cm bench, CI run of
 fab1e8a; rerun at tt, ss_cold and ss_hot_wcs on commit d4d6233 with the DAC
-on o1, with the same ends; the CI run of 2d406c6 read the same ends at every
-corner).
+on o1, with the same ends; the CI run of 2d406c6 and the run of 74e6797 with
+six blocks extracted read the same ends at every corner).
 
 For an optical link, the datasheet gives the eye at 2.5 Gb/s (PRBS7, 40 mV
 peak to peak from the 50 Ω-a-side source, extracted input stage, tt): 4.9 ps
@@ -212,6 +203,71 @@ reason, in `signoff/pending`, which CI prints. The design review and its tests
 are in `doc/design_review.rst`, and each design failure met so far has a note
 in `doc/failures/`.
 
+## Layout
+
+Each block is drawn by its own klayout.db script in `layout/`, placing the
+kit's PCells one at a time with the matching it needs: the signal pairs ABBA
+over BAAB with dummies, resistor pairs interdigitated beside dummies of their
+own length, the DAC's 35 units in a common-centroid array inside a ring of
+dummy units with each bit's units about the centre and the reference pair
+cross-coupled, the bias cell's 1:4 ΔVgs group common-centroid with its PMOS
+units interleaved, and the CMFB's pair interdigitated. `layout/draw.py` holds
+the few helpers that every script uses. Each block's device currents return
+on a Metal5 strap along its bottom edge to its labelled vss pin, and its
+guard ring ties the substrate only. Ports sit on Metal3 or higher at the
+edge that faces the block they join, for a row of bias cell, input stage, a
+column of trim DAC, gain stage and CMFB, and output stage.
+
+Every path is sized from its current at ff, 1.26 V, 100 °C with bcs
+resistors, each per-side path for the whole tail, with at least 25% margin
+against the kit's densities; each block's current table is in `doc/`.
+Each block has its own configuration (kind analog, the five corners) with
+DRC, LVS, one row on the block alone and a planted layout fault that the row
+catches. Each ended in SIGNOFF PASS (`signoff run -j 1 signoff/BLOCK.toml`
+on commit aee24d9):
+
+| Block | Size | Area | Least current margin | Own row, five corners (limits) |
+|---|---|---|---|---|
+| quoterm_input_stage | 115.76 × 91.62 µm | 10,605 µm² | 1.31 | gain from the gates to o1, 2.14 to 3.09 (2.0 to 3.5) |
+| quoterm_gain_stage | 48.82 × 68.22 µm | 3,330 µm² | 1.31 | gain from i2 to o2, 2.48 to 3.34 (2.2 to 3.7) |
+| quoterm_output_stage | 65.42 × 85.50 µm | 5,593 µm² | 1.34 | gain into 100 Ω, 0.603 to 0.724 (0.54 to 0.80); output common mode 1.000 to 1.138 V (0.95 to 1.19 V) |
+| quoterm_trim_dac | 326.42 × 391.40 µm | 127,761 µm² | 1.65 | current step into o1 from code 15 to 16, 69.9 to 93.9 µA (60 to 105 µA) |
+| quoterm_cmfb | 45.76 × 67.37 µm | 3,083 µm² | 1.55 | o1 error around a stage-1 stand-in, −1.20 to +0.51 mV (±3 mV) |
+| quoterm_bias | 81.38 × 93.76 µm | 7,630 µm² | 2.71 | one vbn unit's current over its schematic value, 1.0000 within 0.01% (0.97 to 1.03) |
+| Total | | 158,002 µm² | | |
+
+The trim DAC takes 81% of the area: its 35 units of 33.6 µm / 4 µm with
+their dummy ring, and its reference's 80 µm devices. It was drawn for a
+clean first cut and has not been compacted.
+
+Magic extracts every finger as a device of its own, about 2,300 PSP
+instances over the six blocks. The kit's MOS cards give each instance a
+fixed outer fringe (`cfrw = 2e-16 / ng`, about 1 fF of gate-source and of
+gate-drain overlap an instance) and draw its length and width error once, so
+a multi-finger instance split into single fingers carries that fringe once a
+finger, and its mismatch is averaged over more draws than the schematic's.
+`make extract` therefore takes Magic's netlist of each block from its own
+configuration and merges the parallel fingers into as many devices as the
+schematic has instances on the same nets, with their names
+(`python -m quoterm.fingers`), keeping every wiring capacitor. The input
+pair's RF fingers stay apart. The whole block's configuration names these
+netlists as each cell's `extracted`, so signoff matches each against its
+schematic before any bench runs. On Magic's netlists finger by finger,
+every RF row still holds: bandwidth 1.105 (ss_cold) to 1.367 GHz, worst
+Sdd11 −11.12 dB (ss_hot_wcs), noise figure 5.11 dB at most (ss_hot) and µ
+1.36 at least (sparam and noise at the five corners with a copy of
+`signoff/quoterm.toml` without its `extracted` keys, commit aee24d9). The
+bandwidth at ss_cold keeps 10% over 1 GHz there against 34% on the merged
+netlists; most of the difference is the fringe term on o2, where the output
+pair's 50 fingers a side carry it 50 times and its 10 instances 10 times.
+
+![The input stage](doc/images/quoterm_input_stage.png)
+![The gain stage](doc/images/quoterm_gain_stage.png)
+![The output stage](doc/images/quoterm_output_stage.png)
+![The trim DAC](doc/images/quoterm_trim_dac.png)
+![The CMFB](doc/images/quoterm_cmfb.png)
+![The bias cell](doc/images/quoterm_bias.png)
+
 ## Setting up
 
 The sign-off command `signoff` is a tool the project needs, together with
@@ -222,24 +278,22 @@ everything that failed is on the pending list.
 ```
 make test       # Python environment in build/venv, then the measurement tests
 make sim BENCH=model CORNER=ss_hot  # one bench at one corner, run folder build/sim/BENCH
-make layout     # build/gds/quoterm_input_stage.gds from the kit's PCells (klayout)
-make signoff    # signoff run on every configuration in signoff/, the drawn core's beside the whole block's (draws the layout first; logs in build/logs)
+make layout     # build/gds/BLOCK.gds for every block, from the kit's PCells (klayout)
+make extract    # Magic's netlist of each block (signoff extract) and the same with its fingers merged, in build/extracted
+make signoff    # signoff run on every configuration in signoff/, each block's beside the whole block's (draws and extracts first; logs in build/logs)
 make crossings  # conditions that are not corners, outside CI (doc/crossings.rst)
 make yield      # offset shares over 30 samples a corner, then the 1000-seed trim yield (build/yield)
 make datasheet  # the datasheet's curves, Touchstone files and the model's error budget (build/datasheet, build/budget)
 make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does the first three on a fresh machine, as CI does. On this
-machine's 8 cores it took 1632 s at commit 2d406c6 (the whole block's spec
-1400 s, its three planted faults 169 s) and 1768 s at 38b3745, which changed
-only documents (spec 1503 s, faults 202 s), so the 30 minutes are met with
-2 to 9% to spare; CI took 3694 s on 0f9f85c. The drawn core's configuration,
-run beside the whole block's, slowed the trim searches running with it by
-about 40%, so running it beside them saved no time. Every deck
-that runs no .noise solves on KLU, ops start from the reference's nodeset,
-the offset comes from two DC points, and the centre-tap power-down runs are a
-bench of their own, one job a level (doc/kit_notes.rst). The venv
+`bash .ci/run` does the first three on a fresh machine, as CI does. {citime}
+Every deck that runs no .noise solves on KLU, every op starts from the
+intended state of the reference, the signal path and the DAC (an op at
+ss_cold took 22 Newton iterations from it, 228 from the reference's four
+nodes alone), the offset comes from two DC points, the source common-mode
+sweep drives port 1 alone at each point, and the centre-tap power-down runs
+are a bench of their own, one job a level (doc/kit_notes.rst). The venv
 needs Python 3.12 or later, because the pinned scipy 1.18.1 installs on nothing
 older; `make venv` checks the interpreter before it builds anything, names the
 one it needs (`make venv BASE_PYTHON=/usr/bin/python3.13`), and removes a venv
@@ -261,10 +315,10 @@ pytest for the tests. scikit-rf has no Edwards–Sinsky
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the top level `quoterm.spice` (wiring only) |
-| `layout/` | The klayout.db script that draws the input stage, and the script for its picture |
+| `layout/` | One klayout.db script a block, their shared drawing helpers (`draw.py`), and the script for the pictures |
 | `benches/` | ngspice decks run by the sign-off configurations |
-| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window, power-down, the eye diagram, the offset shares and the trim yield; the model (`model.py`) and its bench |
+| `quoterm/` | Python benches and measurement code: S-parameters, noise figure, P1dB, the trim search, start-up, the source common-mode window, power-down, the eye diagram, the offset shares and the trim yield; the model (`model.py`) and its bench; the merge of an extraction's fingers (`fingers.py`) |
 | `tools/` | The crossings runner, and the scripts that make the datasheet's curves, error budget and table of rows |
 | `tests/` | pytest tests of the measurement code (decks they run are in `tests/cases/`), and the planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configurations (the whole block, and the drawn input stage alone), the locked limits, the pending list, and the crossings configuration |
-| `doc/` | The datasheet and its plots, design review, crossings, design-failure notes, notes on the kit, the input stage's current-density table, and the layout picture |
+| `signoff/` | The sign-off configurations (the whole block, and each drawn block alone), the locked limits, the pending list, and the crossings configuration |
+| `doc/` | The datasheet and its plots, design review, crossings, design-failure notes, notes on the kit, each block's current-density table, and the layout pictures |
