@@ -7,7 +7,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 from draw import CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, VIA1, VIA2, VIA3  # noqa: E402
-from draw import FINGER_SPACE, GATE_INSET, STRIP_INSET, STRIP_W, device_width, rect, snap, stack, um, vias  # noqa: E402
+from draw import FINGER_SPACE, GATE_INSET, STRIP_INSET, STRIP_W, Half, device_width, rect, snap, stack, um, vias  # noqa: E402
 
 # sizes from spice/quoterm_output_stage.spice (um)
 PAIR_W, PAIR_L, PAIR_NG = 25.0, 0.13, 5
@@ -55,29 +55,6 @@ def bus(net, y0, y1, x0, x1, layer=METAL3):
     buses.setdefault(net, []).append(rect(layer, x0, y0, x1, y1))
 
 
-class Half:
-    """One row of a mirrored pair of rows; local y grows from the shared middle line towards the row."""
-
-    def __init__(self, middle_y, sign):
-        self.middle_y, self.sign = middle_y, sign
-
-    def y(self, local):
-        return self.middle_y + self.sign * local
-
-    def rect(self, layer, x0, y0, x1, y1):
-        return rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def vias(self, layer, x0, y0, x1, y1, **margins):
-        return vias(layer, x0, self.y(y0), x1, self.y(y1), **margins)
-
-    def place(self, cell, x, y, flip=False):
-        if flip:
-            trans = db.DTrans(db.DTrans.M90 if self.sign > 0 else db.DTrans.R180, db.DVector(snap(x + cell.dbbox().width()), snap(self.y(y))))
-        else:
-            trans = db.DTrans(db.DTrans.R0 if self.sign > 0 else db.DTrans.M0, db.DVector(snap(x), snap(self.y(y))))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-
-
 # middle channel, local y from the degeneration resistor's centre line outwards
 HEAD = (0.53, 0.83)
 SOURCE_Y = (1.6, 1.6 + SOURCE_BUS)
@@ -87,15 +64,6 @@ ROW_Y = NEAR_GATE[1] + 1.1
 GATE_BAR = (ROW_Y - 0.8, ROW_Y - 0.5)
 STRIP_MIDDLE = (SOURCE_Y[0] + SOURCE_Y[1]) / 2
 VSS_Y = (-VSS_BUS / 2, VSS_BUS / 2)
-
-
-def gate_strap(half, x, l, ng, bar_x, base):
-    for k in range(ng):
-        centre = x + GATE_INSET + k * (l + FINGER_SPACE) + l / 2
-        half.rect(GATPOLY, centre - l / 2, GATE_BAR[1] - 0.05, centre + l / 2, base - 0.1)
-        half.rect(CONT, centre - 0.08, GATE_BAR[0] + 0.07, centre + 0.08, GATE_BAR[0] + 0.23)
-    half.rect(GATPOLY, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
-    half.rect(METAL1, bar_x[0], GATE_BAR[0], bar_x[1], GATE_BAR[1])
 
 
 def mos(half, x, w, l, ng, drain_bus, gate_bus, source_bus=VSS_Y, head=None, flip=False, drain_strip=STRIP_W,
@@ -116,7 +84,7 @@ def mos(half, x, w, l, ng, drain_bus, gate_bus, source_bus=VSS_Y, head=None, fli
     sources, drains = (strips[1::2], strips[0::2]) if flip and ng % 2 else (strips[0::2], strips[1::2])
     top_of_fingers = base + w / ng
     bar_x = (strips[0], strips[-1] + STRIP_W) if dummy else (centres[0] - 0.15, centres[-1] + 0.15)
-    gate_strap(half, x, l, ng, bar_x, base)
+    draw.gate_strap(half, x, l, ng, bar_x, base)
     if not dummy:
         # With an odd finger count a drain strip sits at the unit's edge, past
         # the gate bar, so the bar's Metal1 is drawn out over it for its Via1.
