@@ -13,12 +13,15 @@ Layout
 The cell is three rows of the kit's PCells: the NMOS row (power-down
 inverter, clamp, return mirror, the input pair and its tail, the reference's
 half unit and diode), the PMOS row (header replica, mirrors) and the resistor
-row (sense pair and reference string). Every source and drain strip rises on
-Metal2 to a Metal3 track in the channel above its row, and every gate bar and
-lower resistor head drops to a track in the channel below. A net in several
-channels is joined by a 0.8 um Metal4 jumper placed among its own stubs, so
-its tracks stay short. vdd, vss and vctl (for XCC's top plate) have spines at
-the left edge instead.
+row (sense pair and reference string). The layout script places each PCell on
+its own, left to right along its row, and names every Metal3 track of the four
+channels in a fixed order. Every source and drain strip rises on Metal2 to its
+track in the channel above its row, and every gate bar and lower resistor head
+drops to a track in the channel below. The rising stubs land on a channel's
+lower tracks and the falling ones on its upper tracks, so no two stubs of
+different nets meet on Metal2. A net in several channels is joined by a 0.8 um
+Metal4 jumper at a fixed x among its own stubs, so its tracks stay short.
+vdd, vss and vctl (for XCC's top plate) have spines at the left edge instead.
 
 The pair XM1/XM2 is drawn as its four fingers, ABBA between two dummies, so
 both devices share one centre. XMP3 sits beside XMP1 and XMP4 beside XMP2.

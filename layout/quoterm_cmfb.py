@@ -203,7 +203,7 @@ for left, right, tap_y in ((NMOS_LEFT, nmos_right, NMOS_Y - TAP_DROP), (RESISTOR
     draw.place(draw.pcell("ptap1", w=draw.um(draw.snap(right - left)), l="1u"), left, tap_y)
     draw.rect(METAL1, 0.5, tap_y + 0.08, WIDTH - 0.5, tap_y + 0.92)
 
-# n-well tap over the PMOS row's own vdd spine
+# n-well and its tap, joined to the vdd spine
 tap_y = PMOS_Y - TAP_DROP
 draw.place(draw.pcell("ntap1", w=draw.um(draw.snap(pmos_right - PMOS_LEFT)), l="1u"), PMOS_LEFT, tap_y)
 draw.rect(NWELL, PMOS_LEFT - 0.31, tap_y - 0.24, pmos_right + 0.31, PMOS_Y + PMOS_HEIGHT + 0.31)
