@@ -37,8 +37,8 @@ the rows' substrate strips tie the substrate and the dummies only, and meet
 vss at one via stack under the vss pin. vdd is the same on the top edge.
 
 The cell is 45.76 um by 67.37 um (3,083 um²), with 230 fF of extracted
-wiring in all. Its ports are o1p, o1n, vctl,
-vbn and pd on Metal3 at the left edge, with vdd and vss on Metal5 along the
+wiring in all (``signoff run signoff/quoterm_cmfb.toml -j 2`` on commit
+36d7ca9). Its ports are o1p, o1n, vctl, vbn and pd on Metal3 at the left edge, with vdd and vss on Metal5 along the
 top and bottom edges. The internal net ref is labelled on its track, so a
 bench can probe it on a faulty drawing too.
 
