@@ -91,13 +91,15 @@ CHANNELS = [
 # spines at the left edge, vss outermost (x range)
 SPINES = {"vss": (2.5, 4.5), "b": (4.9, 5.7), "vbn": (6.1, 6.9), "vdd": (7.3, 9.3)}
 # Metal4 jumpers among each net's own stubs, x from the rows' left edge
-JUMPERS = {"pin_copy": 27.3, "vbc": 29.5, "s": 30.7, "a": 33.1, "pd_on": 38.3, "pd": 54.8, "pd_n": 56.1, "pd_off": 59.1}
+JUMPERS = {"pin_copy": 27.675, "vbc": 29.87, "s": 31.09, "a": 33.51, "pd_on": 38.655, "pd": 55.225, "pd_n": 56.515,
+           "pd_off": 59.535}
 PINS = {"ibias": ("left", 1, "up"), "pd": ("left", 2, "down"), "vbn": ("right", 2, "down"), "vbc": ("right", 1, "up")}
 
 # geometry (um)
 ROWS_LEFT = 11.8
 ROWS_WIDTH = 67.02
 RIGHT = ROWS_LEFT + ROWS_WIDTH + 2.5
+# pSD reaches 0.18 um past a PMOS or a resistor, and its spacing is 0.31 um
 DEVICE_GAP = {"n": 0.6, "p": 0.7, "r": 1.0}
 TAP_DROP = 2.2
 CHANNEL_MARGIN = 0.8
@@ -228,7 +230,9 @@ def substrate_strip(kind, row, left, right, height):
 # rows, each centred on the rows' width
 for row, (kind, items) in enumerate(ROWS):
     widths = [width_of(item, kind) for item in items]
-    x = ROWS_LEFT + (ROWS_WIDTH - sum(widths) - DEVICE_GAP[kind] * (len(items) - 1)) / 2
+    spare = ROWS_WIDTH - sum(widths) - DEVICE_GAP[kind] * (len(items) - 1)
+    assert spare > -1e-6, f"row {row} is wider than the rows' width"
+    x = ROWS_LEFT + spare / 2
     left = x
     for item, width in zip(items, widths):
         if kind == "r":
@@ -260,25 +264,21 @@ for net, bottom in (("vbn", "vss"), ("b", "vdd")):
     draw.rect(TOPMETAL1, plate_x - lead, min(island_y, mim_y + 1), plate_x + lead, max(island_y, mim_y + MIM - 1))
     touch(net, island_y - 0.75, island_y + 0.75)
 
-# tracks on Metal3, each from its first stub to its last, and past its spine for Via3's end cap
+# tracks on Metal3, each from its first stub to its last, and past its spine or jumper for Via3's end cap
+columns = dict(SPINES)
+columns.update({net: (ROWS_LEFT + x - JUMPER / 2, ROWS_LEFT + x + JUMPER / 2) for net, x in JUMPERS.items()})
 for (channel, net, way), (low, high) in tracks.items():
     x0, x1 = min(reach[channel, net, way]), max(reach[channel, net, way])
-    if net in SPINES:
-        x0, x1 = min(x0, SPINES[net][0] - 0.1), max(x1, SPINES[net][1] + 0.1)
+    if net in columns:
+        x0, x1 = min(x0, columns[net][0] - 0.1), max(x1, columns[net][1] + 0.1)
         touch(net, low, high)
-    if net in JUMPERS:
-        centre = ROWS_LEFT + JUMPERS[net]
-        x0, x1 = min(x0, centre - JUMPER / 2), max(x1, centre + JUMPER / 2)
     draw.rect(METAL3, x0, low, x1, high)
 
 # spines and jumpers on Metal4, Via3 on each of the net's tracks
 touch("vss", 0.3)
 touch("vdd", TOP + 0.7)
-columns = dict(SPINES)
-columns.update({net: (ROWS_LEFT + x - JUMPER / 2, ROWS_LEFT + x + JUMPER / 2) for net, x in JUMPERS.items()})
 for net, (x0, x1) in columns.items():
-    spans = [value for key, box in tracks.items() if key[1] == net for value in box] + reach.get(net, [])
-    draw.rect(METAL4, x0, min(spans), x1, max(spans))
+    draw.rect(METAL4, x0, min(reach[net]), x1, max(reach[net]))
     for key, (low, high) in tracks.items():
         if key[1] == net:
             draw.vias(VIA3, x0, low, x1, high)
