@@ -10,9 +10,9 @@ capacitance only, so this table is the check.
 Layout
 ------
 
-The cell is drawn as rows of the kit's PCells with a routing channel between
-each pair of rows, in the same way as the CMFB (see CMFB currents, Layout).
-From the bottom:
+The cell is drawn by a short script that places the kit's PCells one at a
+time in six rows. The rows, the tracks of each channel between them, the
+spines and the jumpers are all set by hand in the script. From the bottom:
 
 - XRT in one piece (4 um by 42 um, laid on its side) and XRI. Drawing XRT as
   series segments would add a pair of heads for each joint, about 17 ohm
@@ -28,15 +28,28 @@ From the bottom:
   four return units and the four output units each share the centre of the
   two rows.
 
+Every source and drain strip rises on Metal2 to a Metal3 track in the
+channel above its row, and every gate bar drops to a track in the channel
+below. In each channel the rising tracks lie below the falling ones, so no
+two Metal2 stubs meet. A track runs from its first stub to its last. vss,
+vdd, b and vbn have Metal4 spines at the left edge, and every other net that
+is in more than one channel is joined by a 0.8 um Metal4 jumper among its
+own stubs (a, s, vbc, pin_copy and the power-down nets). Dummies tie their
+strips and gates to their row's substrate strip, so LVS drops them.
+
 XCD's bottom plate is part of the vss strap and XCB's part of the vdd strap.
+Their top plates are led on TopMetal1 to islands over the vbn and b spines.
 The sources return on Metal3 tracks to a 2 um Metal4 spine, which lands on
 the vss pin, a 3 um Metal5 strap along the bottom edge. The guard ring and
 the rows' substrate strips tie the substrate and the dummies only, and meet
 vss at one via stack under the vss pin. vdd is the same on the top edge.
 
-The cell is 81.38 um by 93.76 um (7,630 um²). ibias and pd are on Metal3 at
-the left edge and vbn and vbc at the right, with vdd and vss on Metal5 along
-the top and bottom edges.
+The cell is 81.38 um by 93.76 um (7,630 um²), with 573 fF of extracted
+wiring in all (``signoff run signoff/quoterm_bias.toml -j 2`` on commit
+50c205d). ibias and pd are on Metal3 at the left edge and vbn and vbc at the
+right, with vdd and vss on Metal5 along the top and bottom edges. The
+benches probe a, b, s and the loop's devices by their schematic names, which
+the extracted netlist keeps.
 
 Currents
 --------
