@@ -97,7 +97,7 @@ PINS = {"ibias": ("left", 1, "up"), "pd": ("left", 2, "down"), "vbn": ("right", 
 
 # geometry (um)
 ROWS_LEFT = 11.8
-ROWS_WIDTH = 67.02
+ROWS_WIDTH = 67.02  # the PMOS loop rows
 RIGHT = ROWS_LEFT + ROWS_WIDTH + 2.5
 # pSD reaches 0.18 um past a PMOS or a resistor, and its spacing is 0.31 um
 DEVICE_GAP = {"n": 0.6, "p": 0.7, "r": 1.0}
@@ -213,7 +213,8 @@ def resistor(row, x, name, w, l, bottom, top):
         stub(row, net, "up", head.left, head.right, head.bottom)
 
 
-def substrate_strip(kind, row, left, right, height):
+def row_tap(kind, row, left, right, height):
+    """The n-well tap under a PMOS row, led to the vdd spine, or a substrate strip under any other."""
     tap_y = bases[row] - TAP_DROP
     if kind == "p":
         draw.place(draw.pcell("ntap1", w=draw.um(draw.snap(right - left)), l="1u"), left, tap_y)
@@ -240,11 +241,10 @@ for row, (kind, items) in enumerate(ROWS):
         else:
             mos("pmos" if kind == "p" else "nmos", row, x, *item)
         x += width + DEVICE_GAP[kind]
-    substrate_strip(kind, row, left, x - DEVICE_GAP[kind], max(height_of(item, kind) for item in items))
+    row_tap(kind, row, left, x - DEVICE_GAP[kind], max(height_of(item, kind) for item in items))
 
 # MIMs: XCD on the vss strap, XCB on the vdd strap, top plates led to islands over their spines
 MIM_LEFT = ROWS_LEFT + ROWS_WIDTH - MIM
-islands = {}
 for net, bottom in (("vbn", "vss"), ("b", "vdd")):
     if bottom == "vss":
         mim_y, island_y = 0.6, STRAP + 2.0
