@@ -47,8 +47,13 @@ test: venv
 # The drawn blocks, from the kit's PCells
 layout: $(GDS)
 
+# The kit's PCell library writes and then deletes a preprocessed module under
+# the temporary folder by a fixed name, so two KLayout runs at once can take
+# it from each other: each run gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py layout/draw.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< -rd output=$@
+	@echo "klayout -zz -r $< -rd output=$@"
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r $< -rd output=$@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's extraction of each drawn block, from the block's own configuration,
 # and the same netlist with its parallel fingers merged, which the whole block's
@@ -69,7 +74,8 @@ layout-image: $(GDS)
 
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
 # Each drawn block's own configuration is small, so each runs on one core
-# beside the whole block's, which takes every core; each writes
+# beside the whole block's, which takes every core, each with a temporary
+# folder of its own for the KLayout runs of its faults; each writes
 # its own log in build/logs. The whole block's prints as it runs, the others
 # once all are done.
 WHOLE := signoff/quoterm.toml
@@ -78,11 +84,11 @@ signoff: venv extract
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(BESIDE); do \
-	  signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  TMPDIR=$$(mktemp -d) signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run $(WHOLE)"; \
 	rm -f build/logs/failed; \
-	{ signoff run $(WHOLE) 2>&1 || touch build/logs/failed; } | tee build/logs/$$(basename $(WHOLE) .toml).log; \
+	{ TMPDIR=$$(mktemp -d) signoff run $(WHOLE) 2>&1 || touch build/logs/failed; } | tee build/logs/$$(basename $(WHOLE) .toml).log; \
 	test ! -e build/logs/failed || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BESIDE); do \

@@ -103,3 +103,13 @@ netlists finger by finger: the fringe term alone is about 95 fF a side on
 o2 from the output pair's gates. With only the DAC drawn and simulated
 finger by finger (a scratch configuration on the DAC's drawing branch),
 trim_steps at tt took 696 s against 314 s on its schematic.
+
+KLayout runs at once
+--------------------
+The kit's PCell library writes a preprocessed copy of some modules to the
+temporary folder under a fixed name (``NoFillerStack_code_pre.py`` among
+them), loads it and deletes it. Two KLayout runs that start together can
+delete each other's copy, and one stops with a FileNotFoundError; it was met
+once in a scratch copy. ``make layout`` therefore gives each KLayout run a
+temporary folder of its own (TMPDIR), and ``make signoff`` does the same for
+each configuration, whose faults draw their layouts while the others run.

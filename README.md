@@ -212,7 +212,11 @@ own length, the DAC's 35 units in a common-centroid array inside a ring of
 dummy units with each bit's units about the centre and the reference pair
 cross-coupled, the bias cell's 1:4 ΔVgs group common-centroid with its PMOS
 units interleaved, and the CMFB's pair interdigitated. `layout/draw.py` holds
-the few helpers that every script uses. Each block's device currents return
+the helpers that the scripts share: the PCell cache, rectangles, via arrays,
+labels, and the mirrored row and unit transistor of the three signal stages.
+The DAC's script places its rows through a small helper of its own that
+gives each row's nets a Metal3 track above or below it, and joins the rows
+on spines drawn one by one. Each block's device currents return
 on a Metal5 strap along its bottom edge to its labelled vss pin, and its
 guard ring ties the substrate only. Ports sit on Metal3 or higher at the
 edge that faces the block they join, for a row of bias cell, input stage, a
