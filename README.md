@@ -59,9 +59,9 @@ draw of their own (see Layout below and `doc/kit_notes.rst`).
 ## Results
 
 The figures below come from `signoff run signoff/quoterm.toml --only spec`
-on commit 74e6797 on 2026-12-24, which met every row; the circuits and
-layouts are those of the last commit, and the clean-clone CI run is in
-Setting up. Figures are each at the five corners of the specification (tt,
+on commit 74e6797 on 2026-12-24, which met every row. The clean-clone CI run
+of commit 495c84c (Setting up), with the same circuits and drawings, read the
+same value in every row at every corner and sample. Figures are each at the five corners of the specification (tt,
 ss_hot, ss_cold, ss_hot_wcs, ff_cold) unless the row says otherwise, or over
 the 30 mismatch samples at tt. All six blocks are their extracted layouts in
 every run, marked "six blocks extracted". The typical corner is tt, 1.2 V,
@@ -291,7 +291,15 @@ make datasheet  # the datasheet's curves, Touchstone files and the model's error
 make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does the first three on a fresh machine, as CI does. {citime}
+`bash .ci/run` does the first three on a fresh machine, as CI does. On this
+machine's 8 cores it took 903 s on a clean clone of commit 495c84c, which
+ended in SIGNOFF PASS for all seven configurations (the whole block's spec
+675 s and its three planted faults 134 s, with each block's configuration
+running beside it). The first clean-clone run on six drawn blocks (ef7698b)
+took 1120 s and failed one fault's build, because two KLayout runs at once
+collided on a file of the kit's PCell library (doc/kit_notes.rst); each
+KLayout run now has a temporary folder of its own. CI took 1632 s at 2d406c6
+with only the input stage drawn.
 Every deck that runs no .noise solves on KLU, every op starts from the
 intended state of the reference, the signal path and the DAC (an op at
 ss_cold took 22 Newton iterations from it, 228 from the reference's four
