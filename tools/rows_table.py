@@ -17,6 +17,9 @@ END = "<!-- end of rows -->"
 CORNERS = ["tt", "ss_hot", "ss_hot_wcs", "ss_cold", "ff_cold"]
 BLOCKS = ["quoterm_input_stage", "quoterm_gain_stage", "quoterm_output_stage", "quoterm_trim_dac", "quoterm_cmfb",
           "quoterm_bias"]
+BLOCK_NAMES = {"quoterm_input_stage": "input stage", "quoterm_gain_stage": "gain stage",
+               "quoterm_output_stage": "output stage", "quoterm_trim_dac": "trim DAC", "quoterm_cmfb": "CMFB",
+               "quoterm_bias": "bias cell"}
 CONFIGS = {"quoterm": ["signoff/quoterm.limits.toml", "signoff/quoterm.toml"],
            **{block: [f"signoff/{block}.toml"] for block in BLOCKS}}
 
@@ -71,7 +74,7 @@ def limit_text(row):
 
 def origin(row, config):
     if config in BLOCKS:
-        return f"extracted layout, {config.removeprefix('quoterm_').replace('_', ' ')} alone"
+        return f"extracted layout, {BLOCK_NAMES[config]} alone"
     if row["figure"].startswith("model."):
         return "model, from block simulations"
     return "transistors, six blocks extracted"
