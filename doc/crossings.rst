@@ -10,8 +10,8 @@ includes the sign-off configuration and adds the crossings as corners, and it
 writes every printed figure to ``build/crossings/figures.csv`` and
 ``build/crossings/table.md``. In the runs below the input stage is the
 extracted layout and the other blocks are schematics, as sign-off had them
-then. Sign-off now simulates all six blocks extracted, and the crossings have
-not been run on that yet.
+then, except in the last section, where all six blocks are extracted as
+sign-off now has them.
 
 Run of 2026-12-23
 -----------------
@@ -290,3 +290,55 @@ below read the same to the digits shown, except ss_cold_bcs's least step,
      - 1.176
      - 1.203
      - ±18.37
+
+Every crossing with six blocks extracted
+----------------------------------------
+
+With every block drawn and extracted (Magic's netlists with their fingers
+merged into the schematic's instances), ``make crossings`` ran the function,
+sparam, noise, stability, startup, trim_steps and powerdown benches at all
+six crossings on 2026-12-24 from 23:50 to 23:54 UTC on commit 12f7201, with
+the three ``signoff sim -j 8 --samples 0`` commands that its table lists,
+one a temperature. Every row of the specification holds at every crossing
+except the power-down current at ff, 100 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst over the crossings
+     - Where
+   * - Function
+     - 12.95 dB
+     - ss_cold_bcs
+   * - Bandwidth
+     - 1.342 GHz
+     - ff_cold_wcs
+   * - Worst Sdd11
+     - -12.03 dB
+     - ff_cold_wcs
+   * - Noise figure
+     - 4.78 dB
+     - ff_hot_1v14
+   * - µ
+     - 1.41
+     - ff_cold_wcs
+   * - CMFB phase margin
+     - 57.1°
+     - ff_cold_wcs
+   * - Trim step
+     - 1.110 to 1.172 mV
+     - ff_hot_1v14, tt_1v26
+   * - Trim range
+     - ±17.30 mV at least
+     - ff_hot_1v14
+   * - Power-down current
+     - 31.4 and 33.8 uA
+     - ff_hot_1v14, ff_hot_1v26
+
+The trim steps and ranges read the same to the digits shown as the run of
+2d406c6 in the table above. The power-down current at ff, 100 C is the lv
+devices' subthreshold leakage, as before, and stays on the pending list; it
+fell from 56.7 uA (powerdown at ff_cold with temp=100, DAC on o2) to 33.8 uA
+at 1.26 V.
+
