@@ -140,8 +140,10 @@ during the start-up ramp, settled 1.04 µs at most from the ramp's start (row
 2 µs); pd at 0.3·vdd moves no bias node by over 0.03 mV
 (row 1 mV). Both outputs then sit at vdd with no difference, and ibias sits at
 67 to 84 mV on the vbc clamp. At ff, 1.26 V, 100 °C, which is not a corner,
-the lv tails' and the header's subthreshold leakage reached 57 µA on the DAC
-at o2 (not rerun since); that crossing is on the pending list. The header's
+the lv tails' and the header's subthreshold leakage reach 33.8 µA (make
+crossings on 12f7201, six blocks extracted); that crossing is on the pending
+list. Every other row holds at every crossing in that run, with the trim
+steps at 1.110 to 1.172 mV and the ranges at ±17.30 mV at least. The header's
 cost against a short in its place (schematic, tt and ss_cold, commit 9976d11)
 is 0.10 to 0.12 dB of Sdd21, 0.17 to 0.18 dB of worst Sdd11 and 0.06 dB of
 noise figure. The planted fault with vctl left floating in power-down draws
