@@ -229,8 +229,8 @@ resistors, each per-side path for the whole tail, with at least 25% margin
 against the kit's densities; each block's current table is in `doc/`.
 Each block has its own configuration (kind analog, the five corners) with
 DRC, LVS, one row on the block alone and a planted layout fault that the row
-catches. Each ended in SIGNOFF PASS (`signoff run -j 1 signoff/BLOCK.toml`
-on commit aee24d9):
+catches. Each ended in SIGNOFF PASS in the CI run of 495c84c, with the same
+values as `signoff run -j 1 signoff/BLOCK.toml` on commit aee24d9:
 
 | Block | Size | Area | Least current margin | Own row, five corners (limits) |
 |---|---|---|---|---|
