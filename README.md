@@ -293,7 +293,7 @@ make datasheet  # the datasheet's curves, Touchstone files and the model's error
 make datasheet-table  # the datasheet's table of rows, from the values make signoff left
 ```
 
-`bash .ci/run` does the first three on a fresh machine, as CI does. On this
+`bash .ci/run` runs `make test` and `make signoff` on a fresh machine, as CI does. On this
 machine's 8 cores it took 903 s on a clean clone of commit 495c84c, which
 ended in SIGNOFF PASS for all seven configurations (the whole block's spec
 675 s and its three planted faults 134 s, with each block's configuration
