@@ -300,8 +300,10 @@ ended in SIGNOFF PASS for all seven configurations (the whole block's spec
 running beside it). The first clean-clone run on six drawn blocks (ef7698b)
 took 1120 s and failed one fault's build, because two KLayout runs at once
 collided on a file of the kit's PCell library (doc/kit_notes.rst); each
-KLayout run now has a temporary folder of its own. CI took 1632 s at 2d406c6
-with only the input stage drawn.
+KLayout run now has a temporary folder of its own. A third clean-clone run,
+on 83a21d4 (documents only since 495c84c), took 859 s with the same values
+in every configuration. CI took 1632 s at 2d406c6 with only the input stage
+drawn.
 Every deck that runs no .noise solves on KLU, every op starts from the
 intended state of the reference, the signal path and the DAC (an op at
 ss_cold took 22 Newton iterations from it, 228 from the reference's four
