@@ -1,8 +1,9 @@
-"""Merge the parallel fingers of an extracted netlist into one device each.
+"""Merge the parallel fingers of an extracted netlist back into the schematic's instances.
 
 Magic writes every finger of a drawn MOS as a device of its own, so the six
-extracted blocks would hold some 2,000 PSP instances where the schematics hold
-about 500, and each Newton iteration of a bench costs in proportion. Fingers
+extracted blocks would hold about 2,300 PSP instances where the merged
+netlists hold about 500, and each Newton iteration of a bench costs roughly in
+proportion. Fingers
 that share all four nets, the model and the length are exactly parallel in a
 capacitance-only extraction, so they are merged with their widths, areas and
 perimeters summed and ng set to their count, the form in which the kit's model
@@ -139,9 +140,8 @@ def merge(text, instances):
             sums = " ".join(f"{key}={sum(finger[key] for finger in chunk):.6g}"
                             for key in ("ad", "pd", "as", "ps", "w"))
             lines.append(f"{name} {drain} {gate} {source} {bulk} {model} {sums} l={length} ng={size}{extra}")
-        sizes = parts
         out[group["index"]] = "\n".join(lines)
-        devices += len(sizes)
+        devices += len(parts)
     merged = sum(len(group["fingers"]) for group in groups.values())
     return "\n".join(out) + "\n", merged, devices
 
