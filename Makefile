@@ -75,20 +75,23 @@ layout-image: $(GDS)
 # Every configuration in signoff/, whole. SIGNOFF OPEN still exits 0; FAIL exits 1.
 # Each drawn block's own configuration is small, so each runs on one core
 # beside the whole block's, which takes every core, each with a temporary
-# folder of its own for the KLayout runs of its faults; each writes
+# folder of its own under build/tmp for the KLayout runs of its faults; each writes
 # its own log in build/logs. The whole block's prints as it runs, the others
 # once all are done.
 WHOLE := signoff/quoterm.toml
+TEMPORARY := $(abspath build/tmp)
 BESIDE := $(filter-out $(WHOLE),$(CONFIGS))
 signoff: venv extract
-	@mkdir -p build/logs
+	@rm -rf $(TEMPORARY); mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(BESIDE); do \
-	  TMPDIR=$$(mktemp -d) signoff run -j 1 $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  name=$$(basename $$config .toml); mkdir -p $(TEMPORARY)/$$name; \
+	  TMPDIR=$(TEMPORARY)/$$name signoff run -j 1 $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	echo "== signoff run $(WHOLE)"; \
 	rm -f build/logs/failed; \
-	{ TMPDIR=$$(mktemp -d) signoff run $(WHOLE) 2>&1 || touch build/logs/failed; } | tee build/logs/$$(basename $(WHOLE) .toml).log; \
+	mkdir -p $(TEMPORARY)/whole; \
+	{ TMPDIR=$(TEMPORARY)/whole signoff run $(WHOLE) 2>&1 || touch build/logs/failed; } | tee build/logs/$$(basename $(WHOLE) .toml).log; \
 	test ! -e build/logs/failed || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(BESIDE); do \
