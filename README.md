@@ -303,9 +303,9 @@ collided on a file of the kit's PCell library (doc/kit_notes.rst); each
 KLayout run now has a temporary folder of its own. A third clean-clone run,
 on 83a21d4 (documents only since 495c84c), took 859 s, and a fourth, on
 7a2295f (the temporary folders moved under build/tmp), took 1186 s, each
-with the same values in every configuration; the spread in time is the
-machine's, since the whole block's spec took 637 and 913 s on the same
-circuits. CI took 1632 s at 2d406c6 with only the input stage
+with the same values in every configuration. The whole block's spec took
+637 and 913 s in those two runs on the same circuits; the spread was not
+traced. CI took 1632 s at 2d406c6 with only the input stage
 drawn.
 Every deck that runs no .noise solves on KLU, every op starts from the
 intended state of the reference, the signal path and the DAC (an op at
