@@ -426,6 +426,13 @@ was then run here.
        signals with known answers, worsts in both orders, and a missing,
        truncated and garbled wrdata file, each of which fails.
      - tests/test_powerdown.py.
+   * - 31
+     - The datasheet named no trim search, so a system could stop a step
+       from zero (case 9).
+     - medium
+     - Fixed. The datasheet's trim code row names the neighbour search and
+       the sign-only search's error.
+     - The datasheet's operating conditions.
 
 The lesser points were taken too: the power-down tap and the rows' text say
 0.64 V, the window's least common end; wake-up is run with the source

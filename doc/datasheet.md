@@ -64,7 +64,7 @@ differential input, referred to the pins with the 50 Ω-a-side source in place.
 | Load | 100 Ω between outp and outn, centre tap open, 100 fF a pin (the only load the benches run) |
 | Output common mode | 0.973 V (ff, 1.14 V, 100 °C, bcs) to 1.126 V (ff_cold_wcs) over the corners and crossings, 0.993 V (ss_hot) least at the corners (function bench, commit d4d6233); the next stage must accept it |
 | pd | at most 0.3·vdd to run, at least 0.7·vdd to power down |
-| Trim code | held static; the search is done by the system at 27 °C |
+| Trim code | Held static. The system searches at 27 °C and must end on whichever of the two codes about the output's sign change leaves the smaller output offset (successive approximation, then the two neighbours). A search on the sign alone can stop up to one step (1.235 mV at most over the samples, row trim_step_max_mismatch below) from zero, outside ±1 mV |
 
 The source common-mode window was measured by driving the source's centre tap
 off the block's own input level in 50 mV steps (source_cm bench, CI run of
